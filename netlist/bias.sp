@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias AVDD AVSS IREF IB_RGC IB_TIA IB_BUF IB_ERR VCM VREJ VLIFT
+.subckt bias AVDD AVSS IREF IB_TIA IB_BUF IB_ERR VCM VREJ VLIFT NSK PBL NT
 
 * nmos reference at IREF
 * 20 kOhm gives the mirror device about 0.2 V of VDS
@@ -24,8 +24,8 @@ xmp1 ps1 pg AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u p
 * current outputs
 * unit mirror, 10 uA
 xmo1 po1 pg AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* unit cascode
-xmoc1 IB_RGC pcas po1 AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* unit cascode, into the input-stage references
+xmoc1 NSK pcas po1 AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * unit mirror
 xmo2 po2 pg AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * unit cascode
@@ -46,6 +46,27 @@ xmoc5 lift_g pcas po5 AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.
 xmo6 po6 pg AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * unit cascode
 xmoc6 rej_s pcas po6 AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* input-stage references
+* The input stage's sinks, booster loads and rejection tail mirror these devices.
+* sink reference, 2 um fingers at 5 uA each, long for matching and flicker
+xmref NSK NSK ref_s AVSS sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* 10 kOhm, 0.1 V like every input-stage sink, 2 um wide for flicker
+xrref ref_s AVSS AVSS rhigh w=2u l=13.9u
+* unit NMOS sink of the PMOS line, 10 uA
+xmnpb PBL NSK npb_s AVSS sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* 10 kOhm, matches xrref
+xrnpb npb_s AVSS AVSS rhigh w=2u l=13.9u
+* 20 kOhm, 0.2 V of degeneration per PMOS unit
+xrpb AVDD pb_s AVSS rhigh w=2u l=28.3u
+* unit PMOS diode, 6 um at 10 uA
+xmpb PBL PBL pb_s AVDD sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 20 kOhm, matches xrpb
+xrpt AVDD pt_s AVSS rhigh w=2u l=28.3u
+* PMOS unit, 10 uA into the tail diode
+xmpt NT PBL pt_s AVDD sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* tail diode, gm/ID near 10, one finger of the rejection tail
+xmnt NT NT AVSS AVSS sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * supply divider
 * The taps are fixed fractions of AVDD (X reference 0.35, VREJ tap 0.275), so the

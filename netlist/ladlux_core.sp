@@ -4,13 +4,18 @@
 + CRS CRF CPRE COF
 
 * bias and references
-xbias AVDD AVSS IREF ib_rgc ib_tia ib_buf ib_err vcm vrej vlift bias
+xbias AVDD AVSS IREF ib_tia ib_buf ib_err vcm vrej vlift nsk pbl nt bias
 
 * regulated-cascode inputs and rejection pair
-xrgc AVDD AVSS IN_P IN_N y_p y_n vc vr vlift vcm ib_rgc rgc
+* Each booster senses its input node through its own pin.
+xrgc AVDD AVSS IN_P IN_N IN_P IN_N y_p y_n vc vr vlift nsk pbl py nt rgc
 
-* amplifier
-xtia AVDD AVSS y_p y_n a_p a_n vcm ib_tia tia
+* input common-mode servo
+xsrv AVDD AVSS y_p y_n vcm py nsk cmservo
+
+* amplifier and its output common-mode feedback
+xtia AVDD AVSS y_p y_n a_p a_n ncm ib_tia tia
+xcmfb AVDD AVSS a_p a_n vcm ncm ib_tia cmfb
 
 * feedback strings
 xfbs AVDD AVSS a_p a_n y_p y_n rs rsb
@@ -68,6 +73,8 @@ xlspre AVDD AVSS DVDD CPRE pre preb lvlshift
 xlsof AVDD AVSS DVDD COF of ofb lvlshift
 
 * estimated wire loads
+* Only routes between blocks and the pads are estimated here; the drawn rgc
+* brings its own wiring from extraction.
 * Input pads and bond wires to the photodiode.
 cw_in_p IN_P AVSS 150f
 cw_in_n IN_N AVSS 150f
@@ -83,6 +90,11 @@ cw_vr vr AVSS 10f
 cw_vcm vcm AVSS 20f
 cw_vrej vrej AVSS 20f
 cw_vlift vlift AVSS 20f
+cw_nsk nsk AVSS 20f
+cw_pbl pbl AVSS 20f
+cw_nt nt AVSS 20f
+cw_py py AVSS 10f
+cw_ncm ncm AVSS 10f
 * Tap lines are shared by both strings.
 cw_t0 t0 AVSS 5f
 cw_tb0 tb0 AVSS 5f

@@ -1,9 +1,9 @@
 * Ladlux two-stage amplifier
 
-.subckt tia AVDD AVSS Y_P Y_N A_P A_N VCM IB_TIA
+.subckt tia AVDD AVSS Y_P Y_N A_P A_N NCM IB_TIA
 
 * bias reference
-* 10 uA unit, 2/0.5 um
+* 10 uA unit, 2/0.5 um, also biases the CMFB tails
 xmbias IB_TIA IB_TIA AVSS AVSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * first stage
@@ -31,12 +31,12 @@ xr3n x1n gload AVSS rhigh w=0.5u l=61.67u
 xm5p A_N x1p AVDD AVDD sg13_hv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 * eight first-stage loads, 240 uA
 xm5n A_P x1n AVDD AVDD sg13_hv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
-* The output CMFB sets every sink. A fixed share would hold A low with the
-* first stage off at power-up, a stable latch found in simulation.
+* The output CMFB (cmfb) sets every sink through NCM. A fixed share would hold A
+* low with the first stage off at power-up, a stable latch found in simulation.
 * 240 uA, twelve times the CMFB diode
-xm6p A_P ncm AVSS AVSS sg13_hv_nmos w=67.2u l=0.7u ng=24 as=13.61p ad=12.77p ps=82.52u pd=76.32u
+xm6p A_P NCM AVSS AVSS sg13_hv_nmos w=67.2u l=0.7u ng=24 as=13.61p ad=12.77p ps=82.52u pd=76.32u
 * 240 uA, twelve times the CMFB diode
-xm6n A_N ncm AVSS AVSS sg13_hv_nmos w=67.2u l=0.7u ng=24 as=13.61p ad=12.77p ps=82.52u pd=76.32u
+xm6n A_N NCM AVSS AVSS sg13_hv_nmos w=67.2u l=0.7u ng=24 as=13.61p ad=12.77p ps=82.52u pd=76.32u
 
 * Miller compensation
 * 3.2 kOhm, about 6/gm5: the zero sits near the loop crossover and
@@ -48,27 +48,5 @@ xccp zp A_N cap_cmim w=30u l=30u
 xrzn x1n zn AVSS rhigh w=2u l=4.4u
 * sets GBW near 35 MHz with gm1 300 uS
 xccn zn A_P cap_cmim w=30u l=30u
-
-* output CMFB
-* 20 uA tail, two units
-xmct1 ct1 IB_TIA AVSS AVSS sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* 20 uA tail, two units
-xmct2 ct2 IB_TIA AVSS AVSS sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* gm/ID 5 at 10 uA: low CMFB gain for phase margin
-xmc1a cma A_P ct1 AVSS sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* gm/ID 5 at 10 uA
-xmc1b cmb VCM ct1 AVSS sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* gm/ID 5 at 10 uA: low CMFB gain for phase margin
-xmc2a cma A_N ct2 AVSS sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* gm/ID 5 at 10 uA
-xmc2b cmb VCM ct2 AVSS sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* 20 uA diode
-xmpd1 cma cma AVDD AVDD sg13_hv_pmos w=26u l=1u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u
-* 20 uA diode, balances the pair drains
-xmpd2 cmb cmb AVDD AVDD sg13_hv_pmos w=26u l=1u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u
-* unity mirror of the sensed side
-xmpm ncm cma AVDD AVDD sg13_hv_pmos w=26u l=1u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u
-* 20 uA diode, two units
-xmnd ncm ncm AVSS AVSS sg13_hv_nmos w=5.6u l=0.7u ng=2 as=1.904p ad=1.064p ps=12.56u pd=6.36u
 
 .ends tia

@@ -43,7 +43,7 @@ SEG = 0.0112      # segment share of the code-13 string
 RHI = 0.20        # fixed rhigh share
 
 
-def string(block, rf, rsw, rsil_w, rhigh_w, pw, png, nw, range_pin, cf=None):
+def string(block, rf, rsw, rsil_w, rhigh_w, pw, png, nw, nl, range_pin, cf=None):
     range_b = range_pin + "B"
     taps = " ".join(f"T{k}" for k in range(32)) + " " + " ".join(f"TB{k}" for k in range(32))
     title = "* Ladlux sensitive feedback string" if cf else "* Ladlux fast feedback string"
@@ -65,7 +65,7 @@ def string(block, rf, rsw, rsil_w, rhigh_w, pw, png, nw, range_pin, cf=None):
         add("")
         add(f"* {side} side range switch")
         add(f"* small NMOS flattens the on-resistance over the corners")
-        add(mos(f"xmr{s}n", "n", f"Y_{side}", range_pin, f"y{s}", "AVSS", nw, 0.45))
+        add(mos(f"xmr{s}n", "n", f"Y_{side}", range_pin, f"y{s}", "AVSS", nw, nl))
         add(f"* PMOS carries the current, {fmt(rsw)} Ohm on")
         add(mos(f"xmr{s}p", "p", f"Y_{side}", range_b, f"y{s}", "AVDD", pw, 0.4, png))
         if cf:
@@ -83,7 +83,7 @@ def string(block, rf, rsw, rsil_w, rhigh_w, pw, png, nw, range_pin, cf=None):
         add(f"* {side} side tap switches")
         for k in range(32):
             add(f"* tap {k}, same as the range switch")
-            add(mos(f"xmt{s}{k}n", "n", f"A_{side}", f"T{k}", f"t{s}{k}", "AVSS", nw, 0.45))
+            add(mos(f"xmt{s}{k}n", "n", f"A_{side}", f"T{k}", f"t{s}{k}", "AVSS", nw, nl))
             add(f"* tap {k}")
             add(mos(f"xmt{s}{k}p", "p", f"A_{side}", f"TB{k}", f"t{s}{k}", "AVDD", pw, 0.4, png))
     add("")
@@ -92,8 +92,11 @@ def string(block, rf, rsw, rsil_w, rhigh_w, pw, png, nw, range_pin, cf=None):
 
 
 # string values: Rf per side for the code-13 string and the on-resistance of one switch
-SENSITIVE = dict(rf=50624, rsw=3390, rsil_w=0.5, rhigh_w=2, pw=4, png=1, nw=0.2, range_pin="RS", cf=14)
-FAST = dict(rf=5054, rsw=339, rsil_w=2, rhigh_w=4, pw=40, png=4, nw=2, range_pin="RF")
+# The sensitive NMOS is 0.3 um, the narrowest sg13_hv device the kit draws, and both
+# NMOS are 0.6 um long, which gives the on-resistance of the 0.2/0.45 um
+# switch they replace. The fast one keeps the tenfold scale.
+SENSITIVE = dict(rf=50624, rsw=3390, rsil_w=0.5, rhigh_w=2, pw=4, png=1, nw=0.3, nl=0.6, range_pin="RS", cf=14)
+FAST = dict(rf=5054, rsw=339, rsil_w=2, rhigh_w=4, pw=40, png=4, nw=3, nl=0.6, range_pin="RF")
 
 
 def texts():
