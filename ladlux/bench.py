@@ -6,7 +6,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .spice import ROOT, Session, SimulationError, fixture, parse_figures, run_deck
+from .spice import (ROOT, Session, SimulationError, figure_lines, fixture, node_voltages, parse_figures,
+                    run_deck, run_ngspice)
 from .trim import CODES, NOMINAL_SENSITIVE, RESET_CODE, TrimError, trim
 
 NOMINAL_FAST = 10e3
@@ -71,29 +72,38 @@ class FrontEnd:
         return figures["zt"]
 
     def bandwidth_mhz(self):
+        """The -3 dB bandwidth in MHz and the peaking in dB, both against the test frequency."""
         figures = self.analyse(f"ac dec 40 {TEST_FREQUENCY:g} 2g\n"
                                "let gd = db(v(out_p)-v(out_n))\n"
                                f"meas ac g_ref find gd at={TEST_FREQUENCY:g}\n"
                                "let gl = gd - g_ref + 3\n"
                                "meas ac f_3db when gl=0 fall=1\n"
                                "let bw = f_3db/1e6\n"
+                               "let peak = vecmax(gd) - g_ref\n"
                                'echo "bw = $&bw"\n'
-                               "destroy all", ["bw"])
-        return figures["bw"]
+                               'echo "peak = $&peak"\n'
+                               "destroy all", ["bw", "peak"])
+        return figures["bw"], figures["peak"]
 
 
 # Nets that the trim code moves: the static tap lines, the shifted tap lines and
 # the inner nets of their 32 level shifters.
 CODE_NODE = re.compile(r"^xfe\.(ct\d+|xdut\.tb?\d+|xdut\.xls\d+\..*)$")
 
+# Nets that a range change moves: the range and OTA range lines, their level
+# shifters, and the error amplifier's steered outputs.
+RANGE_NODE = re.compile(r"^xfe\.(cr[sf]|cof|xdut\.(rsb?|rfb?|ofb?|xls(rs|rf|of)\..*"
+                        r"|xerr\.(ext_[ab]|ofb?_slow)))$")
 
-def nodeset_lines(voltages, taps):
-    """.nodeset lines for the circuit nodes, with or without the tap nets.
+
+def nodeset_lines(voltages, taps, ranges=True):
+    """.nodeset lines for the circuit nodes, with or without the tap nets and the range nets.
 
     Device-internal nodes and the sources' own terminals are left out.
     """
     return [f".nodeset v({name})={value:.9e}" for name, value in sorted(voltages.items())
-            if "#" not in name and not name.endswith("_src") and (taps or not CODE_NODE.match(name))]
+            if "#" not in name and not name.endswith("_src") and (taps or not CODE_NODE.match(name))
+            and (ranges or not RANGE_NODE.match(name))]
 
 
 def open_front_end(folder, body, dvdd, vdd, temp, fast=False):
@@ -141,29 +151,33 @@ def production_trim(front_end):
     return trim(measure, NOMINAL_SENSITIVE, RESET_CODE, log=log).code
 
 
+def sweep_range(folder, body, dvdd, vdd, fast, kept):
+    """Every code of one range at the corner's supply; the sensitive range also
+    gives the kept code's relative change at both temperature ends."""
+    name = "fast" if fast else "sensitive"
+    sweep, drift = [], {}
+    with open_front_end(folder / name, body, dvdd, vdd, TRIM_TEMP, fast) as front_end:
+        for code in range(CODES):
+            front_end.set_code(code)
+            sweep.append(front_end.transimpedance())
+        log(f"trim: {name} range swept at {vdd} V")
+        if not fast:
+            front_end.set_code(kept)
+            for temp in (-40, 85):
+                front_end.set_conditions(vdd, temp)
+                drift[temp] = front_end.transimpedance() / sweep[kept] - 1
+    return sweep, drift
+
+
 def trim_bench(folder, body, dvdd, vdd):
     with open_front_end(folder / "production", body, dvdd, TRIM_VDD, TRIM_TEMP) as front_end:
         kept = production_trim(front_end)
 
-    # sweep every code in both ranges at the corner's supply, and the kept code
-    # at both temperature ends
-    sweep = {}
-    drift = {}
-    for fast in (False, True):
-        name = "fast" if fast else "sensitive"
-        with open_front_end(folder / name, body, dvdd, vdd, TRIM_TEMP, fast) as front_end:
-            for code in range(CODES):
-                front_end.set_code(code)
-                sweep[fast, code] = front_end.transimpedance()
-            log(f"trim: {name} range swept at {vdd} V")
-            if not fast:
-                front_end.set_code(kept)
-                for temp in (-40, 85):
-                    front_end.set_conditions(vdd, temp)
-                    drift[temp] = front_end.transimpedance() / sweep[False, kept] - 1
-
-    return trim_figures([sweep[False, code] for code in range(CODES)],
-                        [sweep[True, code] for code in range(CODES)], kept, drift[-40], drift[85])
+    # The two ranges have their own sessions, so they are swept side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(sweep_range, folder, body, dvdd, vdd, fast, kept) for fast in (False, True)]
+        (sensitive, drift), (fast, _) = [run.result() for run in runs]
+    return trim_figures(sensitive, fast, kept, drift[-40], drift[85])
 
 
 def trim_figures(sensitive, fast, kept, drift_cold, drift_hot):
@@ -204,9 +218,9 @@ def ac_bench(folder, body, dvdd, vdd, temp):
         front_end.set_conditions(vdd, temp)
         front_end.set_code(kept)
         figures = {}
-        for fast, name in ((False, "bw_sensitive_mhz"), (True, "bw_fast_mhz")):
+        for fast, name in ((False, "sensitive"), (True, "fast")):
             front_end.set_range(fast)
-            figures[name] = front_end.bandwidth_mhz()
+            figures[f"bw_{name}_mhz"], figures[f"peak_{name}_db"] = front_end.bandwidth_mhz()
     return figures
 
 
@@ -253,9 +267,63 @@ def startup_bench(folder, header, netlist):
     return figures
 
 
+# Figures that each deck run through solved_run must print
+DECK_FIGURES = {
+    "stability": ("tia_pm_deg", "rejection_pm_deg", "cm_pm_deg", "rgc_pm_deg"),
+    "ambient": ("offset_mv", "f_low_khz", "gain_loss_db"),
+    "offset": ("offset_mv",),
+    "psrr": ("psrr_db", "psrr_100k_db"),
+}
+
+
+def control_block(deck):
+    start, end = deck.find(".control"), deck.find(".endc")
+    if start < 0 or end < start:
+        raise SimulationError("the deck has no .control block")
+    return start, end + len(".endc")
+
+
+def operating_point_deck(deck):
+    """The deck's circuit with its control block replaced by one operating point."""
+    start, end = control_block(deck)
+    return (deck[:start] + ".control\nset num_threads=1\nsave all\nop\nset width=256\nprint all\n.endc"
+            + deck[end:])
+
+
+def nodeset_deck(deck, nodeset):
+    """The deck with a nodeset, whose operating points try Newton iteration first.
+
+    The configuration's noopiter sends every operating point straight to gmin
+    stepping; from a nodeset, Newton iteration converges in tens of steps.
+    """
+    start, _ = control_block(deck)
+    return (deck[:start] + f".include {nodeset}\n.control\noption noopiter=0"
+            + deck[start + len(".control"):])
+
+
+def solved_run(folder, name, header, netlist):
+    """Run a plain deck whose analyses start from its own first operating point.
+
+    A first run solves the operating point once, by gmin stepping. Its node
+    voltages, less the nets that a range change moves, become the nodeset of
+    the second run, the deck itself, so that each of its analyses converges by
+    Newton iteration in either range and at either ambient level. Each still
+    solves its own operating point to the full tolerance.
+    """
+    folder = Path(folder)
+    title, body = (ROOT / f"benches/{name}.sp").read_text().split("\n", 1)
+    deck = f"{title}\n.include {header}\n.include {netlist}\n" + body.replace("$ROOT", str(ROOT))
+    voltages = node_voltages(run_ngspice(folder, f"{name}_op", operating_point_deck(deck), log))
+    nodeset = folder / f"{name}_nodeset.inc"
+    nodeset.write_text(f"* nodeset from the operating point of {name}_op.sp\n"
+                       + "\n".join(nodeset_lines(voltages, taps=True, ranges=False)) + "\n")
+    return figure_lines(run_ngspice(folder, name, nodeset_deck(deck, nodeset), log), DECK_FIGURES[name])
+
+
 def main(argv):
-    if len(argv) != 1 or argv[0] not in ("trim", "ac", "startup"):
-        sys.exit("usage: python3 -m ladlux.bench trim|ac|startup")
+    benches = ("trim", "ac", "startup") + tuple(DECK_FIGURES)
+    if len(argv) != 1 or argv[0] not in benches:
+        sys.exit("usage: python3 -m ladlux.bench " + "|".join(benches))
     try:
         environment = {key: os.environ[key] for key in
                        ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
@@ -273,6 +341,15 @@ def main(argv):
         for case in cases:
             for name, value in case.items():
                 print(f"{name} = {value:.6g}")
+        return
+    if argv[0] in DECK_FIGURES:
+        try:
+            lines = solved_run(Path(environment["SIGNOFF_DIR"]) / argv[0], argv[0],
+                               environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
+        except SimulationError as error:
+            sys.exit(f"bench {argv[0]}: {error}")
+        for name, value in lines:
+            print(f"{name} = {value:.6g}")
         return
     body = fixture(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
     folder = Path(environment["SIGNOFF_DIR"]) / argv[0]

@@ -70,8 +70,8 @@ cload out_p out_n 0.5p
 """
 
 
-def run_deck(folder, name, text, names, log=print):
-    """Run one deck in batch mode and return the figures named."""
+def run_ngspice(folder, name, text, log=print):
+    """Run one deck in batch mode and return what ngspice printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -89,7 +89,50 @@ def run_deck(folder, name, text, names, log=print):
     for line in output.splitlines():
         if FAILURE.search(line):
             raise SimulationError(f"{deck.name}: {line.strip()}")
-    return parse_figures(output, list(names))
+    return output
+
+
+def run_deck(folder, name, text, names, log=print):
+    """Run one deck in batch mode and return the figures named."""
+    return parse_figures(run_ngspice(folder, name, text, log), list(names))
+
+
+def figure_lines(text, names):
+    """Every 'name = number' line, in order, as (name, value) pairs.
+
+    Each of names must appear at least once, and every value must be a finite number.
+    """
+    found = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError as error:
+            if name in names:
+                raise SimulationError(f"figure {name} is not a number: {raw!r}") from error
+            continue
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} is not finite: {raw!r}")
+        found.append((name, value))
+    missing = [name for name in names if name not in {name for name, _ in found}]
+    if missing:
+        raise SimulationError("figures missing: " + ", ".join(missing))
+    return found
+
+
+def node_voltages(text):
+    """The node voltages that 'print all' wrote after an operating point."""
+    voltages = {}
+    for line in text.splitlines():
+        match = NODE.match(line)
+        if match and "#" not in match.group(1):
+            voltages[match.group(1)] = float(match.group(2))
+    if not voltages:
+        raise SimulationError("the operating point printed no node voltage")
+    return voltages
 
 
 class Session:
@@ -125,14 +168,7 @@ class Session:
         """Solve the operating point and return the voltage of every circuit node."""
         text = self.exchange("save all\nop\nset width=256\nprint all\ndestroy all\n"
                              "delete all\nsave v(out_p) v(out_n)")
-        voltages = {}
-        for line in text.splitlines():
-            match = NODE.match(line)
-            if match and "#" not in match.group(1):
-                voltages[match.group(1)] = float(match.group(2))
-        if not voltages:
-            raise SimulationError("the operating point printed no node voltage")
-        return voltages
+        return node_voltages(text)
 
     def exchange(self, commands):
         """Send commands, wait for them to finish, and return what ngspice printed."""
