@@ -95,8 +95,10 @@ def string(block, rf, rsw, rsil_w, rhigh_w, pw, png, nw, nl, range_pin, cf=None)
 # The sensitive NMOS is 0.3 um, the narrowest sg13_hv device the kit draws, and both
 # NMOS are 0.6 um long, which gives the on-resistance of the 0.2/0.45 um
 # switch they replace. The fast one keeps the tenfold scale.
-SENSITIVE = dict(rf=50624, rsw=3390, rsil_w=0.5, rhigh_w=2, pw=4, png=1, nw=0.3, nl=0.6, range_pin="RS", cf=14)
-FAST = dict(rf=5054, rsw=339, rsil_w=2, rhigh_w=4, pw=40, png=4, nw=3, nl=0.6, range_pin="RF")
+# Both strings sit 0.4% under the old centre, because the wider NMOS raised the
+# slow_cold string and left code 0 only 0.91% under nominal there.
+SENSITIVE = dict(rf=50422, rsw=3390, rsil_w=0.5, rhigh_w=2, pw=4, png=1, nw=0.3, nl=0.6, range_pin="RS", cf=14)
+FAST = dict(rf=5034, rsw=339, rsil_w=2, rhigh_w=4, pw=40, png=4, nw=3, nl=0.6, range_pin="RF")
 
 
 def texts():
