@@ -26,13 +26,21 @@ checks:
 	$(PYTHON) scripts/gen_probed_core.py --check
 	$(PYTHON) scripts/gen_strings.py --check
 
+# Run every configuration side by side, then print each log in turn
 signoff: rtl
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "signoff: run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff: run $$config (log in build/logs/$$name.log)"; \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff: log of $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # gm/ID tables of sg13_hv NMOS and PMOS
 gmid:

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who were given only the
 specification and the plan. Each finding below holds a failing case worked
 through the plan by hand, the fix that went into the design, and the run or
 test that covers it. A second reading of the revised plan added the cases
-SR1 to SR3. No limit was eased for any of them.
+SR1 to SR3, and a review of the first whole-circuit landing, made from its
+netlists, benches and short runs beside them, added DR11 to DR19. No limit
+was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +87,79 @@ SR1 to SR3. No limit was eased for any of them.
      - Budget recomputed, lift made by a current source, every rhigh
        carrying DC at least 2 um wide.
      - noise, tests/test_resistor_noise.py
+   * - DR11
+     - The output CMFB closed inside tia and the booster and servo loops
+       inside rgc, where the stability bench had no probe, so
+       stability_cm and stability_rgc gave no value.
+     - high
+     - The servo and the CMFB are leaf blocks of their own (cmservo,
+       cmfb), and each booster senses its input through its own pin
+       (XS_P, XS_N). Every loop is broken at a block pin, so the drawn rgc
+       is measured extracted.
+     - stability_cm, stability_rgc
+   * - DR12
+     - Supply rejection at 100 kHz fell to 24 dB on some mismatch samples
+       at typical, while it stayed above 50 dB at 1 MHz.
+     - high
+     - The path was found and mended at its cause (see the failure notes),
+       and a project row holds 35 dB at 100 kHz on 20 samples.
+     - supply_rejection_100k
+   * - DR13
+     - In the fast range at 85 C the response with the 2 pF photodiode
+       peaked by about 1.1 dB at typical, which the amplifier's margin
+       alone does not explain.
+     - medium
+     - The ac bench prints the peaking of both ranges at every corner, and
+       the booster margin is measured.
+     - ac (peak_sensitive_db, peak_fast_db), stability_rgc
+   * - DR14
+     - The trimmed transimpedance drifts by about -14% at -40 C and +12% at
+       85 C, because about two thirds of each string is rsil.
+     - medium
+     - Reported in the README. A string whose rsil and rhigh shares cancel
+       their temperature coefficients is left for a later revision.
+     - trim (drift_cold, drift_hot)
+   * - DR15
+     - CI used 28 of its 30 minutes before the extracted core, the doubled
+       loop analyses, the core's configuration and the faults were added.
+     - high
+     - Each plain whole-circuit deck solves its operating point once by
+       gmin stepping and runs its analyses from that nodeset, the trim
+       bench sweeps both ranges side by side, the two configurations run
+       side by side, and every fault is aimed at a short row.
+     - CI wall time in the README
+   * - DR16
+     - A model that holds the RGC as a fixed current gain misses the fast
+       range's bandwidth by about 10%, because the gain rises by about
+       2.3 dB near 30 MHz.
+     - medium
+     - The model carries the RGC current gain as a zero and a complex pole
+       pair, fitted from the rgc block run with the 2 pF photodiode.
+     - model_bandwidth (not built yet)
+   * - DR17
+     - The crossings varied AVDD alone, although the level shifter is
+       weakest at AVDD 3.6 V with DVDD 1.08 V at slow and cold.
+     - medium
+     - That crossing runs the start-up bench and a one-shifter transient
+       that prints its flip margin.
+     - make crossings, doc/crossings.rst
+   * - DR18
+     - Breaking one booster loop while the other stays closed reads about
+       10 degrees high, because the photodiode then sees the other side's
+       inductive input.
+     - medium
+     - Both boosters are broken together at XS_P and XS_N, once
+       differentially and once in common mode.
+     - stability_rgc
+   * - DR19
+     - The sensitive string's NMOS switches were 0.2 um wide, under the
+       kit's 0.30 um minimum.
+     - medium
+     - Every NMOS switch of the strings is at least 0.3 um wide and 0.6 um
+       long, which keeps the on-resistance. The followers' isolation
+       junctions stay estimated at the level above until that block is
+       drawn.
+     - the drawn core's DRC, trim rows
    * - SR1
      - The start-up record of 0.3 ms could never exceed the 1000 us limit,
        and a loop stuck at power-up looks settled on a flat output.
