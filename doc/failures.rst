@@ -74,6 +74,20 @@ Transimpedance following the supply
    which cancels the body effect (within 0.3% from 3.0 to 3.6 V at the three
    corners in sizing runs).
 
+Sensitive switches under the kit's minimum width
+   The sensitive string's NMOS range and tap switches were 0.2 um wide,
+   under the 0.30 um that the kit draws for sg13_hv_nmos. Fix: 0.3 um wide
+   and 0.6 um long, which keeps the on-resistance of the old switch, and the
+   fast string's NMOS scaled to 3 um by 0.6 um.
+
+Code 0 too close to nominal at slow_cold
+   After the switch resize code 0 lay only 0.91% under nominal at slow_cold
+   and 3.6 V, so trim_span (at least 1%) failed. Cause: the new switches
+   raised the slow_cold string by about 0.1% (the margin at 3.0 V fell from
+   1.05% to 0.96%), and there was no slack. Fix: both strings centred 0.4%
+   lower, for 1.32% (slow_cold) and 1.40% (fast_hot) on the trim bench,
+   schematic.
+
 Title line read as a device
    A netlist whose first line was not a comment lost that line to .include
    parsing. Fix: every netlist begins with a comment title.

@@ -29,6 +29,10 @@ xfbf AVDD AVSS a_p a_n y_p y_n rf rfb
 
 * output followers
 xbuf AVDD AVSS a_p a_n OUT_P OUT_N ib_buf outbuf
+* Each follower's body sits in an isolated p-well at its source. Its junctions are
+* estimated here until outbuf is drawn: a 20 x 18 um box around ten 11 um fingers.
+xisop OUT_P AVDD AVSS isolbox w=20u l=18u
+xison OUT_N AVDD AVSS isolbox w=20u l=18u
 
 * rejection loop integrator
 * Its inputs are crossed so that VC falls when OUT_P rises above OUT_N.
