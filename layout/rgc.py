@@ -91,12 +91,13 @@ class Core:
             self.pad("m2", side * rail_x, y + 0.5)
             self.connect("AVSS" if kind == "ptap1" else "AVDD", side * rail_x, y + 0.5)
 
-    def row(self, kind, w, l, pitch, pattern, nets, y, tracks, gate_side, rail):
+    def row(self, kind, w, l, pitch, pattern, nets, y, tracks, gate_side, outer_source=True):
         """Place single-finger units in a row centred on x = 0 and wire them onto tracks.
 
-        Each unit's left and right strips carry source and drain; units right of the
-        centre are swapped so that the row is mirror-symmetric. Tracks run over the
-        active area; gate buses run one micron above and below it.
+        Each unit's left and right strips carry source and drain. Adjacent units face
+        each other with the same terminal, and the end units face the dummies with
+        the outer one, so that both devices see the same neighbours. Tracks run over
+        the active area; gate buses run one micron above and below it.
         """
         width = l + 0.68
         x0 = -pitch * len(pattern) / 2 + (pitch - width) / 2
@@ -123,9 +124,11 @@ class Core:
                 self.rect("m1", gate - 0.13, y + w + 0.21, gate + 0.13, y + w + 1.8)
                 continue
             drain, gate_net, source = nets[letter]
-            if x + width / 2 > 0:
+            outer, inner = (source, drain) if outer_source else (drain, source)
+            # neighbouring units face each other with the same terminal
+            if index % 2 == 0:
                 left, right = right, left
-            for strip, net in ((left, source), (right, drain)):
+            for strip, net in ((left, outer), (right, inner)):
                 self.cut("via1", strip, track_y[net])
                 spans.setdefault(net, []).append(strip)
             end = bus_y[side]
@@ -134,13 +137,19 @@ class Core:
             else:
                 self.rect("m1", gate - 0.13, end - 0.15, gate + 0.13, y - 0.21)
             self.cut("via1", gate, end)
-            spans.setdefault(gate_net, []).append(gate)
-            track_y.setdefault(gate_net, end)
+            bus = gate_net
+            if track_y.get(bus, end) != end:
+                bus = f"{gate_net}@{side}"
+            spans.setdefault(bus, []).append(gate)
+            track_y.setdefault(bus, end)
         # thick oxide over the whole row
         self.rect("tgo", x0 - 0.6, y - 0.85, x0 + (len(pattern) - 1) * pitch + width + 0.6, y + w + 0.85)
         if kind == "pmosHV":
             self.rect("psd", x0 - 0.2, y - 0.4, x0 + (len(pattern) - 1) * pitch + width + 0.2, y + w + 0.75)
-        return {net: (track_y[net], min(xs), max(xs)) for net, xs in spans.items()}
+        # every track and bus spans the whole row, so that both devices' wires are equal
+        low = min(min(xs) for xs in spans.values())
+        high = max(max(xs) for xs in spans.values())
+        return {net: (track_y[net], low, high) for net in spans}
 
     def wire(self, wires, net, to=(), port=False, trunk=None):
         """Draw a row's track for one net, extended to the given x positions"""
@@ -250,7 +259,7 @@ def draw():
     y_row = y + 2.6
     wires = core.row("nmosHV", 12, 1, 2.4, interleave(4),
                      {"A": ("IN_P", "VC", "rs_p"), "B": ("IN_N", "VR", "rs_n")}, y_row,
-                     ["rs_n", "IN_N", "IN_P", "rs_p"], {"A": "top", "B": "bottom"}, "AVSS")
+                     ["rs_n", "IN_N", "IN_P", "rs_p"], {"A": "top", "B": "bottom"})
     core.wire(wires, "IN_P", [-X_IN], trunk="IN_P")
     core.wire(wires, "IN_N", [X_IN], trunk="IN_N")
     core.wire(wires, "rs_p", [xs[a0]])
@@ -266,10 +275,11 @@ def draw():
     y_row = y + 2.6
     wires = core.row("nmosHV", 2, 4, 5.2, interleave(5),
                      {"A": ("IN_P", "NSK", "skp_s"), "B": ("IN_N", "NSK", "skn_s")}, y_row,
-                     ["skn_s", "IN_N", "IN_P", "skp_s"], {}, "AVSS")
+                     ["skn_s", "IN_N", "IN_P", "skp_s"], {"A": "top", "B": "bottom"})
     core.wire(wires, "IN_P", [-X_IN], trunk="IN_P")
     core.wire(wires, "IN_N", [X_IN], trunk="IN_N")
-    core.wire(wires, "NSK", [-X_PORT, X_PORT], port=True)
+    core.wire(wires, "NSK", [-X_PORT, X_PORT], port=True, trunk="NSK")
+    core.wire(wires, "NSK@bottom", [-X_PORT, X_PORT], trunk="NSK")
     for side, net in ((-1, "skp_s"), (1, "skn_s")):
         core.wire(wires, net, [side * X_RES])
         bottom, top = core.resistor("rhigh", 2, 5.23, side * X_RES, y_row - 8.0)
@@ -284,11 +294,13 @@ def draw():
     y_row = y + 2.6
     wires = core.row("nmosHV", 16, 0.45, 2.0, interleave(4),
                      {"A": ("Y_P", "GP", "IN_P"), "B": ("Y_N", "GN", "IN_N")}, y_row,
-                     ["Y_N", "IN_N", "IN_P", "Y_P"], {"A": "top", "B": "bottom"}, "AVSS")
+                     ["Y_N", "IN_N", "IN_P", "Y_P"], {"A": "top", "B": "bottom"}, outer_source=False)
     for side, suffix in ((-1, "P"), (1, "N")):
         core.wire(wires, f"IN_{suffix}", [side * X_IN], trunk=f"IN_{suffix}")
         core.wire(wires, f"Y_{suffix}", [side * X_Y], trunk=f"Y_{suffix}")
         core.wire(wires, f"G{suffix}", [side * X_GATE], trunk=f"G{suffix}")
+    # start both gate trunks at the same height
+    core.trunk_points[("GP", -X_GATE)].append(wires["GN"][0])
     y = y_row + 16 + 1.6
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
 
@@ -299,8 +311,9 @@ def draw():
     y_row = y + 2.6
     wires = core.row("pmosHV", 10, 1, 2.4, interleave(4),
                      {"A": ("Y_P", "PY", "syp_s"), "B": ("Y_N", "PY", "syn_s")}, y_row,
-                     ["syn_s", "Y_N", "Y_P", "syp_s"], {}, "AVDD")
-    core.wire(wires, "PY", [-X_PORT, X_PORT], port=True)
+                     ["syn_s", "Y_N", "Y_P", "syp_s"], {"A": "top", "B": "bottom"})
+    core.wire(wires, "PY", [-X_PORT, X_PORT], port=True, trunk="PY")
+    core.wire(wires, "PY@bottom", [-X_PORT, X_PORT], trunk="PY")
     for side, suffix in ((-1, "p"), (1, "n")):
         core.wire(wires, f"Y_{suffix.upper()}", [side * X_Y], trunk=f"Y_{suffix.upper()}")
         net = f"sy{suffix}_s"
@@ -315,8 +328,9 @@ def draw():
     y_row = y + 2.6
     wires = core.row("pmosHV", 6, 1, 2.4, interleave(3),
                      {"A": ("GP", "PBL", "blp_s"), "B": ("GN", "PBL", "bln_s")}, y_row,
-                     ["bln_s", "GN", "GP", "blp_s"], {}, "AVDD")
-    core.wire(wires, "PBL", [-X_PORT, X_PORT], port=True)
+                     ["bln_s", "GN", "GP", "blp_s"], {"A": "top", "B": "bottom"})
+    core.wire(wires, "PBL", [-X_PORT, X_PORT], port=True, trunk="PBL")
+    core.wire(wires, "PBL@bottom", [-X_PORT, X_PORT], trunk="PBL")
     for side, suffix in ((-1, "p"), (1, "n")):
         core.wire(wires, f"G{suffix.upper()}", [side * X_GATE], trunk=f"G{suffix.upper()}")
         net = f"bl{suffix}_s"
@@ -337,7 +351,7 @@ def draw():
     y_row = y + 2.6
     wires = core.row("nmosHV", 10, 1, 2.4, interleave(3),
                      {"A": ("GP", "XS_P", "VLIFT"), "B": ("GN", "XS_N", "VLIFT")}, y_row,
-                     ["GN", "VLIFT", "GP"], {"A": "top", "B": "bottom"}, "AVSS")
+                     ["GN", "VLIFT", "GP"], {"A": "top", "B": "bottom"})
     core.wire(wires, "GP", [-X_GATE], trunk="GP")
     core.wire(wires, "GN", [X_GATE], trunk="GN")
     core.wire(wires, "VLIFT", [-X_PORT, X_PORT], port=True)
