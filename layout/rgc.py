@@ -221,8 +221,8 @@ def draw():
     y = y_tail + finger_w + 1.6
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
 
-    # rsil degeneration, ten interleaved segments each
-    segments, segment_l, res_pitch = 10, 44.0, 1.9
+    # rsil degeneration, eight interleaved segments each
+    segments, segment_l, res_pitch = 8, 55.0, 1.9
     order = "ABBA" * (segments // 2)
     y_res = y + 1.0 + 1.5
     xs = [(k - (len(order) - 1) / 2) * res_pitch for k in range(len(order))]
