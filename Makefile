@@ -1,11 +1,12 @@
 # Ladlux build and test
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PULSE_RUN := build/signoff/ladlux.sim.pulse/spec/pulse/tt
 
-.PHONY: all demo test pytest checks signoff gmid generated clean
+.PHONY: all demo test pytest checks signoff layout gmid generated clean
 
 all: rtl
 
@@ -26,13 +27,22 @@ checks:
 	$(PYTHON) scripts/gen_probed_core.py --check
 	$(PYTHON) scripts/gen_strings.py --check
 
-signoff: rtl
+signoff: rtl layout
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff: run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Drawn input core and its plot
+layout: build/gds/rgc.gds doc/rgc_layout.png
+
+build/gds/rgc.gds: layout/rgc.py
+	$(KLAYOUT_PYTHON) layout/rgc.py
+
+doc/rgc_layout.png: build/gds/rgc.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 # gm/ID tables of sg13_hv NMOS and PMOS
 gmid:
