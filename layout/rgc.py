@@ -17,7 +17,7 @@ PIN = dict(m2=(10, 2), m3=(30, 2))
 TRACK = 0.28
 TRUNK = 0.3
 
-# Half-width of the widest row, then the columns outside it, left side (the right mirrors)
+# Columns outside the widest row, on the left (the right side mirrors them)
 ROW_HALF = 31.2
 X_AVSS = ROW_HALF + 1.5
 X_AVDD = ROW_HALF + 2.7
@@ -142,11 +142,11 @@ class Core:
                 bus = f"{gate_net}@{side}"
             spans.setdefault(bus, []).append(gate)
             track_y.setdefault(bus, end)
-        # thick oxide over the whole row
+        # cover the whole row with thick oxide
         self.rect("tgo", x0 - 0.6, y - 0.85, x0 + (len(pattern) - 1) * pitch + width + 0.6, y + w + 0.85)
         if kind == "pmosHV":
             self.rect("psd", x0 - 0.2, y - 0.4, x0 + (len(pattern) - 1) * pitch + width + 0.2, y + w + 0.75)
-        # every track and bus spans the whole row, so that both devices' wires are equal
+        # run every track and bus across the whole row, so that both devices' wires are equal
         low = min(min(xs) for xs in spans.values())
         high = max(max(xs) for xs in spans.values())
         return {net: (track_y[net], low, high) for net in spans}
@@ -180,7 +180,7 @@ def interleave(count):
     if count % 2 == 0:
         body = ("ABBA" * count)[:2 * count]
     else:
-        # an odd count cannot be centred exactly; the middle pair is left unmirrored
+        # An odd count cannot be centred exactly, so the middle pair is left unmirrored.
         half = ("ABBA" * count)[:count - 1]
         body = half + "AB" + half[::-1]
     return "D" + body + "D"
@@ -190,7 +190,7 @@ def draw():
     core = Core()
     print("rgc: placing the tail and the rsil array")
 
-    # tail device, fifteen fingers
+    # place the tail, fifteen fingers
     y = 0.0
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
     y_tail = y + 2.6
@@ -204,7 +204,7 @@ def draw():
             core.rect("m1", x - 0.15, y_tail - 1.8, x + 0.15, y_tail)
         else:
             core.cut("via1", x, y_tail + finger_w / 2)
-    # gate bar clear of the active and of the drain contacts
+    # keep the gate bar clear of the active and the drain contacts
     bar = y_tail + finger_w + 0.44
     core.rect("poly", x_tail + 0.34, y_tail + finger_w + 0.18, strips[-1] - 0.19, y_tail + finger_w + 0.7)
     core.rect("m1", x_tail + 0.34, bar - 0.13, strips[-1] - 0.19, bar + 0.13)
@@ -221,7 +221,7 @@ def draw():
     y = y_tail + finger_w + 1.6
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
 
-    # rsil degeneration, eight interleaved segments each
+    # interleave the rsil degeneration, eight segments each
     segments, segment_l, res_pitch = 8, 55.0, 1.9
     order = "ABBA" * (segments // 2)
     y_res = y + 1.0 + 1.5
@@ -229,7 +229,7 @@ def draw():
     pads = [core.resistor("rsil", 1, segment_l, x, y_res) for x in xs]
     chains = {letter: [k for k, c in enumerate(order) if c == letter] for letter in "AB"}
     for letter, chain in chains.items():
-        # the first link of each chain lies at the bottom, the links alternate
+        # chain the segments, first link at the bottom
         for n, (first, second) in enumerate(zip(chain, chain[1:])):
             end = 0 if n % 2 == 0 else 1
             py = pads[first][end][1]
@@ -254,7 +254,7 @@ def draw():
     y = tail_bus + 1.2
 
     print("rgc: placing the matched rows")
-    # rejection pair
+    # place the rejection pair
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
     y_row = y + 2.6
     wires = core.row("nmosHV", 12, 1, 2.4, interleave(4),
@@ -270,7 +270,7 @@ def draw():
     core.wire(wires, "VR", [X_PORT], port=True)
     y = y_row + 12 + 1.6
 
-    # sinks
+    # place the sinks
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
     y_row = y + 2.6
     wires = core.row("nmosHV", 2, 4, 5.2, interleave(5),
@@ -289,7 +289,7 @@ def draw():
         core.connect("AVSS", side * X_AVSS_OUT, bottom[1])
     y = y_row + 2 + 1.6
 
-    # common-gate pair
+    # place the common-gate pair
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
     y_row = y + 2.6
     wires = core.row("nmosHV", 16, 0.45, 2.0, interleave(4),
@@ -304,7 +304,7 @@ def draw():
     y = y_row + 16 + 1.6
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
 
-    # PMOS sources at Y and booster loads, one well
+    # place the PMOS sources at Y and the booster loads in one well
     y += 1.0 + 3.0
     well_bottom = y - 1.2
     core.tap("ntap1", -ROW_HALF, ROW_HALF, y, X_AVDD)
@@ -345,7 +345,7 @@ def draw():
     well_top = y + 1.0 + 1.2
     core.rect("nwell", -ROW_HALF - 0.6, well_bottom, ROW_HALF + 0.6, well_top)
 
-    # boosters
+    # place the boosters
     y = well_top + 3.0
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
     y_row = y + 2.6
@@ -365,7 +365,7 @@ def draw():
     for side, net in ((-1, "GP"), (1, "GN")):
         x_cap = -27.0 if side < 0 else 1.0
         core.place("cmim", {"w": "26u", "l": "26u"}, x_cap, y_cap)
-        # top plate out to the gate trunk
+        # take the top plate out to the gate trunk
         edge = x_cap if side < 0 else x_cap + 26.0
         y_strap = y_cap + 13.0
         core.rect("topmetal1", edge - side * 1.0, y_strap - 0.82, side * (X_GATE + 1.0), y_strap + 0.82)
@@ -376,7 +376,7 @@ def draw():
         core.cut("via3", side * X_GATE, y_strap)
         core.pad("m3", side * X_GATE, y_strap)
         core.trunk_points[(net, side * X_GATE)].append(y_strap)
-        # bottom plate out to the ground trunk
+        # take the bottom plate out to the ground trunk
         y_ground = y_cap + 2.0
         core.rect("m5", edge + side * 0.6, y_ground - 1.0, side * (X_AVSS + 0.4), y_ground + 1.0)
         core.cut("via4", side * X_AVSS, y_ground)
