@@ -1,11 +1,12 @@
 # Ladlux build and test
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PULSE_RUN := build/signoff/ladlux.sim.pulse/spec/pulse/tt
 
-.PHONY: all demo test pytest checks signoff gmid generated clean
+.PHONY: all demo test pytest checks signoff layout gmid generated clean
 
 all: rtl
 
@@ -27,7 +28,7 @@ checks:
 	$(PYTHON) scripts/gen_strings.py --check
 
 # Run every configuration side by side, then print each log in turn
-signoff: rtl
+signoff: rtl build/gds/rgc.gds
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
 	@mkdir -p build/logs
@@ -41,6 +42,15 @@ signoff: rtl
 	  echo "signoff: log of $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
+
+# Drawn input core and its plot
+layout: build/gds/rgc.gds doc/rgc_layout.png
+
+build/gds/rgc.gds: layout/rgc.py
+	$(KLAYOUT_PYTHON) layout/rgc.py
+
+doc/rgc_layout.png: build/gds/rgc.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 # gm/ID tables of sg13_hv NMOS and PMOS
 gmid:
