@@ -1,4 +1,5 @@
 # rgc core layout
+import math
 import os
 import sys
 from pathlib import Path
@@ -102,7 +103,8 @@ class Core:
         width = l + 0.68
         x0 = -pitch * len(pattern) / 2 + (pitch - width) / 2
         count = len(tracks)
-        step = min(1.0, w / count)
+        # keep the tracks on a 10 nm grid
+        step = math.floor(min(1.0, w / count) * 100) / 100
         track_y = {net: y + w / 2 + (k - (count - 1) / 2) * step for k, net in enumerate(tracks)}
         bus_y = {"top": y + w + 1.0, "bottom": y - 1.0}
         spans = {}
@@ -176,14 +178,10 @@ class Core:
 
 
 def interleave(count):
-    """ABBA order for two devices of count units each, with a dummy at each end"""
-    if count % 2 == 0:
-        body = ("ABBA" * count)[:2 * count]
-    else:
-        # An odd count cannot be centred exactly, so the middle pair is left unmirrored.
-        half = ("ABBA" * count)[:count - 1]
-        body = half + "AB" + half[::-1]
-    return "D" + body + "D"
+    """ABBA order for two devices of an even count of units each, with a dummy at each end"""
+    if count % 2:
+        raise ValueError(f"{count} units cannot be centred exactly")
+    return "D" + ("ABBA" * count)[:2 * count] + "D"
 
 
 def draw():
@@ -273,7 +271,7 @@ def draw():
     # place the sinks
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
     y_row = y + 2.6
-    wires = core.row("nmosHV", 2, 4, 5.2, interleave(5),
+    wires = core.row("nmosHV", 2.5, 4, 5.2, interleave(4),
                      {"A": ("IN_P", "NSK", "skp_s"), "B": ("IN_N", "NSK", "skn_s")}, y_row,
                      ["skn_s", "IN_N", "IN_P", "skp_s"], {"A": "top", "B": "bottom"})
     core.wire(wires, "IN_P", [-X_IN], trunk="IN_P")
@@ -287,7 +285,7 @@ def draw():
         core.stack(side * X_RES, bottom[1], top="m2")
         core.hline(bottom[1], side * X_RES, side * X_AVSS_OUT)
         core.connect("AVSS", side * X_AVSS_OUT, bottom[1])
-    y = y_row + 2 + 1.6
+    y = y_row + 2.5 + 1.6
 
     # place the common-gate pair
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
@@ -326,7 +324,7 @@ def draw():
     y = y_row + 10 + 1.6
     core.tap("ntap1", -ROW_HALF, ROW_HALF, y, X_AVDD)
     y_row = y + 2.6
-    wires = core.row("pmosHV", 6, 1, 2.4, interleave(3),
+    wires = core.row("pmosHV", 4.5, 1, 2.4, interleave(4),
                      {"A": ("GP", "PBL", "blp_s"), "B": ("GN", "PBL", "bln_s")}, y_row,
                      ["bln_s", "GN", "GP", "blp_s"], {"A": "top", "B": "bottom"})
     core.wire(wires, "PBL", [-X_PORT, X_PORT], port=True, trunk="PBL")
@@ -340,7 +338,7 @@ def draw():
         core.stack(side * X_RES_LOAD, top[1], top="m2")
         core.hline(top[1], side * X_RES_LOAD, side * X_AVDD_OUT)
         core.connect("AVDD", side * X_AVDD_OUT, top[1])
-    y = y_row + 6 + 1.6
+    y = y_row + 4.5 + 1.6
     core.tap("ntap1", -ROW_HALF, ROW_HALF, y, X_AVDD)
     well_top = y + 1.0 + 1.2
     core.rect("nwell", -ROW_HALF - 0.6, well_bottom, ROW_HALF + 0.6, well_top)
@@ -349,7 +347,7 @@ def draw():
     y = well_top + 3.0
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
     y_row = y + 2.6
-    wires = core.row("nmosHV", 10, 1, 2.4, interleave(3),
+    wires = core.row("nmosHV", 7.5, 1, 2.4, interleave(4),
                      {"A": ("GP", "XS_P", "VLIFT"), "B": ("GN", "XS_N", "VLIFT")}, y_row,
                      ["GN", "VLIFT", "GP"], {"A": "top", "B": "bottom"})
     core.wire(wires, "GP", [-X_GATE], trunk="GP")
@@ -357,7 +355,7 @@ def draw():
     core.wire(wires, "VLIFT", [-X_PORT, X_PORT], port=True)
     core.wire(wires, "XS_P", [-X_PORT], port=True)
     core.wire(wires, "XS_N", [X_PORT], port=True)
-    y = y_row + 10 + 1.6
+    y = y_row + 7.5 + 1.6
     core.tap("ptap1", -ROW_HALF, ROW_HALF, y, X_AVSS)
 
     print("rgc: placing the booster capacitors")

@@ -16,17 +16,17 @@ xmrjn IN_N VR rs_n AVSS sg13_hv_nmos w=48u l=1u ng=4 as=12.72p ad=9.12p ps=74.12
 
 * half P
 * 2.5 units, 25 uA, gm/ID near 4 keeps its noise low
-xmskp IN_P NSK skp_s AVSS sg13_hv_nmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xmskp IN_P NSK skp_s AVSS sg13_hv_nmos w=10u l=4u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 * 4 kOhm, 0.1 V
 xrskp skp_s AVSS AVSS rhigh w=2u l=5.23u
 * gm/ID near 15 at 100 uA, short for speed
 xmcgp Y_P GP IN_P AVSS sg13_hv_nmos w=64u l=0.45u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 * gm/ID near 12 at 30 uA, replicated by the lift follower in bias
-xmbp GP XS_P VLIFT AVSS sg13_hv_nmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+xmbp GP XS_P VLIFT AVSS sg13_hv_nmos w=30u l=1u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
 * 6.67 kOhm, three PMOS units
 xrblp AVDD blp_s AVSS rhigh w=2u l=9.08u
 * three PMOS units, 30 uA
-xmblp GP PBL blp_s AVDD sg13_hv_pmos w=18u l=1u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
+xmblp GP PBL blp_s AVDD sg13_hv_pmos w=18u l=1u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
 * 5 kOhm, 0.5 V of degeneration, 6 um wide to keep rhigh flicker low at 100 uA
 xrsyp AVDD syp_s AVSS rhigh w=6u l=21.6u
 * gm/ID near 5 at 100 uA
@@ -36,17 +36,17 @@ xcgp GP AVSS cap_cmim w=26u l=26u
 
 * half N
 * matches half P
-xmskn IN_N NSK skn_s AVSS sg13_hv_nmos w=10u l=4u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+xmskn IN_N NSK skn_s AVSS sg13_hv_nmos w=10u l=4u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 * matches xrskp
 xrskn skn_s AVSS AVSS rhigh w=2u l=5.23u
 * matches xmcgp
 xmcgn Y_N GN IN_N AVSS sg13_hv_nmos w=64u l=0.45u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u
 * matches xmbp
-xmbn GN XS_N VLIFT AVSS sg13_hv_nmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+xmbn GN XS_N VLIFT AVSS sg13_hv_nmos w=30u l=1u ng=4 as=7.95p ad=5.7p ps=47.12u pd=31.52u
 * matches xrblp
 xrbln AVDD bln_s AVSS rhigh w=2u l=9.08u
 * matches xmblp
-xmbln GN PBL bln_s AVDD sg13_hv_pmos w=18u l=1u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
+xmbln GN PBL bln_s AVDD sg13_hv_pmos w=18u l=1u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
 * matches xrsyp
 xrsyn AVDD syn_s AVSS rhigh w=6u l=21.6u
 * matches xmsyp
