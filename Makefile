@@ -13,7 +13,7 @@ all: rtl
 include rtl/rtl.mk
 
 # Run the pulse bench at typical and plot its output
-demo: rtl
+demo: rtl build/gds/rgc.gds
 	signoff sim signoff/ladlux.toml pulse --corner tt
 	$(PYTHON) scripts/plot_pulse.py $(PULSE_RUN)/pulse_wave.txt build/demo/pulse.png
 
