@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PULSE_RUN := build/signoff/ladlux.sim.pulse/spec/pulse/tt
 
-.PHONY: all demo test pytest checks signoff gmid generated clean
+.PHONY: all demo test pytest checks signoff crossings gmid generated clean
 
 all: rtl
 
@@ -33,6 +33,31 @@ signoff: rtl
 	  echo "signoff: run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Crossings of the corners, run once outside CI
+CROSSINGS := slow_cold_3v6 slow_cold_bcs fast_hot_3v0 fast_hot_wcs slow_hot_bcs
+CROSSING_BENCHES := crossing_pulse crossing_ambient crossing_offset crossing_supply crossing_stability
+SHIFTER_BENCHES := crossing_startup lvlshift_flip
+CROSSINGS_OUT := build/signoff/ladlux_crossings
+
+# Run two crossings at a time, each one bench at a time, then tabulate them
+crossings: rtl
+	rm -rf $(CROSSINGS_OUT)
+	$(MAKE) -j2 $(CROSSINGS:%=$(CROSSINGS_OUT)/%.log)
+	$(PYTHON) scripts/gen_crossings.py $(CROSSINGS_OUT) doc/crossings.rst
+
+# Keep the terminal output, because signoff prints the reasons of failed runs only there.
+# A missed row still lets the other crossings run.
+$(CROSSINGS_OUT)/%.log:
+	@mkdir -p $(dir $@)
+	@echo "crossings: run $*"
+	@start=$$(date +%s); \
+	LADLUX_STARTUP_WORKERS=1 signoff sim crossings/ladlux_crossings.toml $(CROSSING_BENCHES) \
+	  $(if $(filter slow_cold_3v6,$*),$(SHIFTER_BENCHES)) --corner $* -j1 --out $(CROSSINGS_OUT)/$* \
+	  > $@ 2>&1; \
+	status=$$?; \
+	echo "crossing $* exit $$status after $$(( $$(date +%s) - start )) s" >> $@; \
+	tail -n 1 $@
 
 # gm/ID tables of sg13_hv NMOS and PMOS
 gmid:

@@ -228,6 +228,16 @@ STARTUP_CASES = ((0, "0"), (0, "50u"), (1, "0"), (1, "50u"))
 COSIM_PATH = "$ROOT/build/rtl/ladlux_ctrl_cosim.vvp"
 
 
+def startup_workers(cases):
+    """How many power-ups run at once: all of them, or LADLUX_STARTUP_WORKERS where a shared machine needs fewer."""
+    text = os.environ.get("LADLUX_STARTUP_WORKERS", "").strip()
+    if not text:
+        return cases
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"LADLUX_STARTUP_WORKERS must be a positive whole number, not {text!r}")
+    return min(int(text), cases)
+
+
 def startup_bench(folder, header, netlist):
     """Power up once for each range and ambient level, each in its own ngspice run.
 
@@ -258,7 +268,7 @@ def startup_bench(folder, header, netlist):
         decks.append((name, f"{title}\n.include {header}\n.include {netlist}\n{text}"))
 
     # The four power-ups are independent, so they run side by side, one thread each.
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=startup_workers(len(decks))) as pool:
         runs = [pool.submit(run_deck, folder, name, deck, ["settle_us", "final_offset_mv"], log)
                 for name, deck in decks]
         figures = [run.result() for run in runs]
