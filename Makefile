@@ -56,7 +56,7 @@ $(CROSSINGS_OUT)/%.log:
 	  $(if $(filter slow_cold_3v6,$*),$(SHIFTER_BENCHES)) --corner $* -j1 --out $(CROSSINGS_OUT)/$* \
 	  > $@ 2>&1; \
 	status=$$?; \
-	echo "crossing $* exit $$status after $$(( $$(date +%s) - start )) s" >> $@; \
+	echo "crossing $* exit $$status, from $$start to $$(date +%s) s" >> $@; \
 	tail -n 1 $@
 
 # gm/ID tables of sg13_hv NMOS and PMOS
