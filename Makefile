@@ -35,28 +35,31 @@ signoff: rtl
 	done
 
 # Crossings of the corners, run once outside CI
-CROSSINGS := slow_cold_3v6 slow_cold_bcs fast_hot_3v0 fast_hot_wcs slow_hot_bcs
-CROSSING_BENCHES := crossing_pulse crossing_ambient crossing_offset crossing_supply crossing_stability
+CROSSINGS := slow_cold_bcs fast_hot_3v0 fast_hot_wcs slow_hot_bcs slow_cold_3v6
+CROSSING_BENCHES := crossing_stability crossing_ambient crossing_pulse crossing_supply crossing_offset
+SHIFTER_CROSSING := slow_cold_3v6
 SHIFTER_BENCHES := crossing_startup lvlshift_flip
 CROSSINGS_OUT := build/signoff/ladlux_crossings
+CROSSING_RUNS := $(SHIFTER_BENCHES:%=$(SHIFTER_CROSSING)/%) \
+  $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=%/$(bench)))
 
-# Run two crossings at a time, each one bench at a time, then tabulate them
+# Run the crossings two benches at a time, then tabulate them
 crossings: rtl
 	rm -rf $(CROSSINGS_OUT)
-	$(MAKE) -j2 $(CROSSINGS:%=$(CROSSINGS_OUT)/%.log)
+	$(MAKE) -j2 $(CROSSING_RUNS:%=$(CROSSINGS_OUT)/%.log)
 	$(PYTHON) scripts/gen_crossings.py $(CROSSINGS_OUT) doc/crossings.rst
 
-# Keep the terminal output, because signoff prints the reasons of failed runs only there.
-# A missed row still lets the other crossings run.
+# Start one signoff for each bench and crossing, because signoff -j1 still runs
+# a command bench beside a deck. Keep the terminal output, because signoff
+# prints the reasons of failed runs only there. A missed row stops nothing.
 $(CROSSINGS_OUT)/%.log:
 	@mkdir -p $(dir $@)
-	@echo "crossings: run $*"
+	@echo "crossings: run $(word 2,$(subst /, ,$*)) at $(word 1,$(subst /, ,$*))"
 	@start=$$(date +%s); \
-	LADLUX_STARTUP_WORKERS=1 signoff sim crossings/ladlux_crossings.toml $(CROSSING_BENCHES) \
-	  $(if $(filter slow_cold_3v6,$*),$(SHIFTER_BENCHES)) --corner $* -j1 --out $(CROSSINGS_OUT)/$* \
-	  > $@ 2>&1; \
+	LADLUX_STARTUP_WORKERS=1 signoff sim crossings/ladlux_crossings.toml $(word 2,$(subst /, ,$*)) \
+	  --corner $(word 1,$(subst /, ,$*)) -j1 --out $(CROSSINGS_OUT)/$* > $@ 2>&1; \
 	status=$$?; \
-	echo "crossing $* exit $$status, from $$start to $$(date +%s) s" >> $@; \
+	echo "crossing $(word 1,$(subst /, ,$*)) bench $(word 2,$(subst /, ,$*)) exit $$status, from $$start to $$(date +%s) s" >> $@; \
 	tail -n 1 $@
 
 # gm/ID tables of sg13_hv NMOS and PMOS
