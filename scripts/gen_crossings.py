@@ -15,11 +15,23 @@ RUN_LINE = re.compile(r"^(\S+) (\S+)((?: \S+=\S+)*): (.*)$")
 FIGURE_ITEM = re.compile(r"^\w+=\S+$")
 END_LINE = re.compile(r"^crossing (\S+) bench (\S+) exit (\d+), from (\d+) to (\d+) s$")
 WORST = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?\d+)?)(?: \S+)? \(")
+VIEWS_LINE = re.compile(r"^Not a sign-off\. (.*?); runs in ")
 PASSIVES = {"bcs": "best case", "wcs": "worst case"}
+VIEWS = set()
 
 
 def log(message):
     print(f"gen_crossings: {message}", flush=True)
+
+
+def drawn_cells(path):
+    """Cells that a configuration or its includes give a layout, so they run extracted."""
+    data = tomllib.loads((ROOT / path).read_text())
+    includes = data.get("include", [])
+    cells = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    for include in [includes] if isinstance(includes, str) else includes:
+        cells += drawn_cells(include)
+    return cells
 
 
 def read_config(path, seen=None):
@@ -55,6 +67,9 @@ def read_log(path):
     verdicts, messages, times = {}, [], None
     for line in path.read_text(errors="replace").splitlines():
         line = line.rstrip()
+        if match := VIEWS_LINE.match(line):
+            VIEWS.add(match.group(1))
+            continue
         if not line or line.startswith("Not a sign-off"):
             continue
         if match := ROW_LINE.match(line):
@@ -96,6 +111,16 @@ def cell(text):
     return text.replace("\n", " ").replace("*", r"\*").replace("`", "'")
 
 
+def views_text(drawn):
+    """Which cells the runs simulated extracted, from the views that each run named."""
+    extracted = [name for name in drawn
+                 if VIEWS and not any(re.search(rf"\b{name}\b", view) for view in VIEWS)]
+    if extracted:
+        return (f"The drawn {', '.join(extracted)} is simulated extracted and every other block from "
+                "its schematic. Each run named its views as follows.")
+    return "Every block is simulated from its schematic. Each run named its views as follows."
+
+
 def list_table(header, widths, body):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for record in [header] + body:
@@ -109,6 +134,7 @@ def main(argv):
         sys.exit("usage: gen_crossings.py RESULTS_FOLDER OUTPUT.rst")
     results, output = Path(argv[0]), Path(argv[1])
     corners, rows = read_config(CONFIG)
+    drawn = drawn_cells(CONFIG)
     own = tomllib.loads((ROOT / CONFIG).read_text())
     crossing_names = [corner["name"] for corner in own.get("corner", [])]
     crossing_rows = [row for row in own.get("spec", [])]
@@ -195,10 +221,13 @@ def main(argv):
         "specification's ranges allow, and run the shortest whole-circuit benches once",
         "at each: pulse, ambient, offset, supply and stability. The last crossing is",
         "the level shifter's worst case, where the start-up bench and a transient of",
-        "one shifter (benches/lvlshift_flip.sp) run too. Every figure comes from the",
-        "schematic. The runs are not part of CI, so you start them with",
-        "``make crossings``, which runs two benches at a time, each in its own",
-        "signoff run, and then writes this page.",
+        "one shifter (benches/lvlshift_flip.sp) run too. The runs are not part of",
+        "CI, so you start them with ``make crossings``, which runs a few benches at",
+        "a time, each in its own signoff run, and then writes this page.",
+        "",
+        views_text(drawn),
+        "",
+    ] + [f"- {view}" for view in sorted(VIEWS)] + [
         "",
         "The crossings",
         "-------------",
