@@ -100,6 +100,113 @@ let pm_rs50 = 180 + ph_rs50
 echo "rejection_pm_deg = $&pm_rs50"
 alter i.xfe.xdut.iprobe_vc acmag=0
 
+* common-mode and booster loops, sensitive range, no ambient
+alter ipd dc=0
+
+* break the output CMFB at ncm, sensitive range
+alter v.xfe.xdut.vprobe_ncm acmag=1
+alter i.xfe.xdut.iprobe_ncm acmag=0
+ac dec 20 10k 1g
+let tv = -v(xfe.xdut.ncm_drv)/v(xfe.xdut.ncm)
+alter v.xfe.xdut.vprobe_ncm acmag=0
+alter i.xfe.xdut.iprobe_ncm acmag=1
+ac dec 20 10k 1g
+let ix = i(v.xfe.xdut.vprobe_ncm)
+let ti = -ix/(ix+1)
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu_cmfbs when tm=1 fall=1
+meas ac ph_cmfbs find tp at=fu_cmfbs
+let pm_cmfbs = 180 + ph_cmfbs
+alter i.xfe.xdut.iprobe_ncm acmag=0
+
+* break the input CM servo at py, sensitive range
+alter v.xfe.xdut.vprobe_py acmag=1
+alter i.xfe.xdut.iprobe_py acmag=0
+ac dec 20 10k 1g
+let tv = -v(xfe.xdut.py_drv)/v(xfe.xdut.py)
+alter v.xfe.xdut.vprobe_py acmag=0
+alter i.xfe.xdut.iprobe_py acmag=1
+ac dec 20 10k 1g
+let ix = i(v.xfe.xdut.vprobe_py)
+let ti = -ix/(ix+1)
+let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu_servos when tm=1 fall=1
+meas ac ph_servos find tp at=fu_servos
+let pm_servos = 180 + ph_servos
+alter i.xfe.xdut.iprobe_py acmag=0
+
+* print the lower common-mode margin
+let pm_cmfbs = ac8.pm_cmfbs
+let pm_cms = pm_cmfbs
+if pm_servos < pm_cmfbs
+  let pm_cms = pm_servos
+end
+echo "cmfb_pm_deg = $&pm_cmfbs"
+echo "servo_pm_deg = $&pm_servos"
+echo "cm_pm_deg = $&pm_cms"
+
+* break both boosters, differential injection, sensitive range
+alter v.xfe.xdut.vprobe_xsp acmag=1
+alter v.xfe.xdut.vprobe_xsn acmag=-1
+alter i.xfe.xdut.iprobe_xsp acmag=0
+alter i.xfe.xdut.iprobe_xsn acmag=0
+ac dec 20 1meg 5g
+let tv = -(v(in_p)-v(in_n))/(v(xfe.xdut.xs_p)-v(xfe.xdut.xs_n))
+alter v.xfe.xdut.vprobe_xsp acmag=0
+alter v.xfe.xdut.vprobe_xsn acmag=0
+alter i.xfe.xdut.iprobe_xsp acmag=1
+alter i.xfe.xdut.iprobe_xsn acmag=-1
+ac dec 20 1meg 5g
+let ip = i(v.xfe.xdut.vprobe_xsp)
+let in = i(v.xfe.xdut.vprobe_xsn)
+let ti = -(ip-in)/((ip+1)-(in-1))
+let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu_rgcds when tm=1 fall=1
+meas ac ph_rgcds find tp at=fu_rgcds
+let pm_rgcds = 180 + ph_rgcds
+alter i.xfe.xdut.iprobe_xsp acmag=0
+alter i.xfe.xdut.iprobe_xsn acmag=0
+
+* break both boosters, common-mode injection, sensitive range
+alter v.xfe.xdut.vprobe_xsp acmag=1
+alter v.xfe.xdut.vprobe_xsn acmag=1
+alter i.xfe.xdut.iprobe_xsp acmag=0
+alter i.xfe.xdut.iprobe_xsn acmag=0
+ac dec 20 1meg 5g
+let tv = -(v(in_p)+v(in_n))/(v(xfe.xdut.xs_p)+v(xfe.xdut.xs_n))
+alter v.xfe.xdut.vprobe_xsp acmag=0
+alter v.xfe.xdut.vprobe_xsn acmag=0
+alter i.xfe.xdut.iprobe_xsp acmag=1
+alter i.xfe.xdut.iprobe_xsn acmag=1
+ac dec 20 1meg 5g
+let ip = i(v.xfe.xdut.vprobe_xsp)
+let in = i(v.xfe.xdut.vprobe_xsn)
+let ti = -(ip+in)/((ip+1)+(in+1))
+let t = (ac13.tv*ti - 1)/(ac13.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu_rgccs when tm=1 fall=1
+meas ac ph_rgccs find tp at=fu_rgccs
+let pm_rgccs = 180 + ph_rgccs
+alter i.xfe.xdut.iprobe_xsp acmag=0
+alter i.xfe.xdut.iprobe_xsn acmag=0
+
+* print the lower booster margin
+let pm_rgcds = ac12.pm_rgcds
+let pm_rgcs = pm_rgcds
+if pm_rgccs < pm_rgcds
+  let pm_rgcs = pm_rgccs
+end
+echo "rgc_diff_pm_deg = $&pm_rgcds"
+echo "rgc_cm_pm_deg = $&pm_rgccs"
+echo "rgc_pm_deg = $&pm_rgcs"
+
 * fast range: the static control lines change without parsing the circuit again
 alter v.xfe.xctl.vcrs dc=0
 alter v.xfe.xctl.vcrf dc=$&dv
@@ -121,7 +228,7 @@ ac dec 20 1meg 500meg
 let ip = i(v.xfe.xdut.vprobe_ap)
 let in = i(v.xfe.xdut.vprobe_an)
 let ti = -(ip-in)/((ip+1)-(in-1))
-let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let t = (ac15.tv*ti - 1)/(ac15.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_tf when tm=1 fall=1
@@ -142,7 +249,7 @@ alter i.xfe.xdut.iprobe_vc acmag=1
 ac dec 20 100 1meg
 let ic = i(v.xfe.xdut.vprobe_vc)
 let ti = -ic/(ic+1)
-let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let t = (ac17.tv*ti - 1)/(ac17.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_rf0 when tm=1 fall=1
@@ -162,7 +269,7 @@ alter i.xfe.xdut.iprobe_vc acmag=1
 ac dec 20 100 1meg
 let ic = i(v.xfe.xdut.vprobe_vc)
 let ti = -ic/(ic+1)
-let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
+let t = (ac19.tv*ti - 1)/(ac19.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_rf50 when tm=1 fall=1
@@ -170,6 +277,113 @@ meas ac ph_rf50 find tp at=fu_rf50
 let pm_rf50 = 180 + ph_rf50
 echo "rejection_pm_deg = $&pm_rf50"
 alter i.xfe.xdut.iprobe_vc acmag=0
+
+* common-mode and booster loops, fast range, no ambient
+alter ipd dc=0
+
+* break the output CMFB at ncm, fast range
+alter v.xfe.xdut.vprobe_ncm acmag=1
+alter i.xfe.xdut.iprobe_ncm acmag=0
+ac dec 20 10k 1g
+let tv = -v(xfe.xdut.ncm_drv)/v(xfe.xdut.ncm)
+alter v.xfe.xdut.vprobe_ncm acmag=0
+alter i.xfe.xdut.iprobe_ncm acmag=1
+ac dec 20 10k 1g
+let ix = i(v.xfe.xdut.vprobe_ncm)
+let ti = -ix/(ix+1)
+let t = (ac21.tv*ti - 1)/(ac21.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu_cmfbf when tm=1 fall=1
+meas ac ph_cmfbf find tp at=fu_cmfbf
+let pm_cmfbf = 180 + ph_cmfbf
+alter i.xfe.xdut.iprobe_ncm acmag=0
+
+* break the input CM servo at py, fast range
+alter v.xfe.xdut.vprobe_py acmag=1
+alter i.xfe.xdut.iprobe_py acmag=0
+ac dec 20 10k 1g
+let tv = -v(xfe.xdut.py_drv)/v(xfe.xdut.py)
+alter v.xfe.xdut.vprobe_py acmag=0
+alter i.xfe.xdut.iprobe_py acmag=1
+ac dec 20 10k 1g
+let ix = i(v.xfe.xdut.vprobe_py)
+let ti = -ix/(ix+1)
+let t = (ac23.tv*ti - 1)/(ac23.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu_servof when tm=1 fall=1
+meas ac ph_servof find tp at=fu_servof
+let pm_servof = 180 + ph_servof
+alter i.xfe.xdut.iprobe_py acmag=0
+
+* print the lower common-mode margin
+let pm_cmfbf = ac22.pm_cmfbf
+let pm_cmf = pm_cmfbf
+if pm_servof < pm_cmfbf
+  let pm_cmf = pm_servof
+end
+echo "cmfb_pm_deg = $&pm_cmfbf"
+echo "servo_pm_deg = $&pm_servof"
+echo "cm_pm_deg = $&pm_cmf"
+
+* break both boosters, differential injection, fast range
+alter v.xfe.xdut.vprobe_xsp acmag=1
+alter v.xfe.xdut.vprobe_xsn acmag=-1
+alter i.xfe.xdut.iprobe_xsp acmag=0
+alter i.xfe.xdut.iprobe_xsn acmag=0
+ac dec 20 1meg 5g
+let tv = -(v(in_p)-v(in_n))/(v(xfe.xdut.xs_p)-v(xfe.xdut.xs_n))
+alter v.xfe.xdut.vprobe_xsp acmag=0
+alter v.xfe.xdut.vprobe_xsn acmag=0
+alter i.xfe.xdut.iprobe_xsp acmag=1
+alter i.xfe.xdut.iprobe_xsn acmag=-1
+ac dec 20 1meg 5g
+let ip = i(v.xfe.xdut.vprobe_xsp)
+let in = i(v.xfe.xdut.vprobe_xsn)
+let ti = -(ip-in)/((ip+1)-(in-1))
+let t = (ac25.tv*ti - 1)/(ac25.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu_rgcdf when tm=1 fall=1
+meas ac ph_rgcdf find tp at=fu_rgcdf
+let pm_rgcdf = 180 + ph_rgcdf
+alter i.xfe.xdut.iprobe_xsp acmag=0
+alter i.xfe.xdut.iprobe_xsn acmag=0
+
+* break both boosters, common-mode injection, fast range
+alter v.xfe.xdut.vprobe_xsp acmag=1
+alter v.xfe.xdut.vprobe_xsn acmag=1
+alter i.xfe.xdut.iprobe_xsp acmag=0
+alter i.xfe.xdut.iprobe_xsn acmag=0
+ac dec 20 1meg 5g
+let tv = -(v(in_p)+v(in_n))/(v(xfe.xdut.xs_p)+v(xfe.xdut.xs_n))
+alter v.xfe.xdut.vprobe_xsp acmag=0
+alter v.xfe.xdut.vprobe_xsn acmag=0
+alter i.xfe.xdut.iprobe_xsp acmag=1
+alter i.xfe.xdut.iprobe_xsn acmag=1
+ac dec 20 1meg 5g
+let ip = i(v.xfe.xdut.vprobe_xsp)
+let in = i(v.xfe.xdut.vprobe_xsn)
+let ti = -(ip+in)/((ip+1)+(in+1))
+let t = (ac27.tv*ti - 1)/(ac27.tv + ti + 2)
+let tm = mag(t)
+let tp = 180/pi*cph(t)
+meas ac fu_rgccf when tm=1 fall=1
+meas ac ph_rgccf find tp at=fu_rgccf
+let pm_rgccf = 180 + ph_rgccf
+alter i.xfe.xdut.iprobe_xsp acmag=0
+alter i.xfe.xdut.iprobe_xsn acmag=0
+
+* print the lower booster margin
+let pm_rgcdf = ac26.pm_rgcdf
+let pm_rgcf = pm_rgcdf
+if pm_rgccf < pm_rgcdf
+  let pm_rgcf = pm_rgccf
+end
+echo "rgc_diff_pm_deg = $&pm_rgcdf"
+echo "rgc_cm_pm_deg = $&pm_rgccf"
+echo "rgc_pm_deg = $&pm_rgcf"
 
 .endc
 .end
