@@ -1,4 +1,4 @@
-Ladlux supply rejection at 1 MHz
+Ladlux supply rejection at 100 kHz and 1 MHz
 .include $ROOT/netlist/ladlux_core.sp
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/static_ctrl.inc
@@ -26,17 +26,25 @@ save v(out_p) v(out_n)
 * the DVDD level for the control lines
 let dv = @vdvdd[dc]
 
-* sensitive range, as the netlist sets it
-ac lin 1 1meg 1meg
-let psrr_s = -db(v(out_p)-v(out_n))
+* sweep the sensitive range, as the netlist sets it
+ac dec 1 100k 1meg
+let psrr = -db(v(out_p)-v(out_n))
+meas ac psrr_s find psrr at=1meg
+meas ac psrr_s100k find psrr at=100k
 echo "psrr_db = $&psrr_s"
+echo "psrr_100k_db = $&psrr_s100k"
 
 * fast range: the static control lines change without parsing the circuit again
 alter v.xfe.xctl.vcrs dc=0
 alter v.xfe.xctl.vcrf dc=$&dv
 alter v.xfe.xctl.vcof dc=$&dv
-ac lin 1 1meg 1meg
-let psrr_f = -db(v(out_p)-v(out_n))
+
+* sweep the fast range
+ac dec 1 100k 1meg
+let psrr = -db(v(out_p)-v(out_n))
+meas ac psrr_f find psrr at=1meg
+meas ac psrr_f100k find psrr at=100k
 echo "psrr_db = $&psrr_f"
+echo "psrr_100k_db = $&psrr_f100k"
 .endc
 .end
