@@ -119,8 +119,11 @@ xcvr1 VR AVSS cap_cmim w=81.65u l=81.65u
 xcvr2 VR AVSS cap_cmim w=81.65u l=81.65u
 
 * integrator capacitor
+* The capacitor returns to VR, so supply ripple that reaches VR through the filter
+* moves both rejection gates together. Returned to AVSS, it reached VR alone and
+* held the supply rejection at 24 dB at 100 kHz in the sensitive range.
 * 10 pF, 81.65 um square at 1.5 fF/um2
-xcint1 VC AVSS cap_cmim w=81.65u l=81.65u
+xcint1 VC VR cap_cmim w=81.65u l=81.65u
 * 10 pF, second half
-xcint2 VC AVSS cap_cmim w=81.65u l=81.65u
+xcint2 VC VR cap_cmim w=81.65u l=81.65u
 .ends erramp
