@@ -60,12 +60,15 @@ echo "tia_pm_deg = $&pm_ts"
 alter i.xfe.xdut.iprobe_ap acmag=0
 alter i.xfe.xdut.iprobe_an acmag=0
 
+* The integrator capacitor returns to VR, which carries the integrator current
+* too, so the voltages at the break are taken against VR. Taken against ground,
+* the path through VR reads as a second loop and the phase wraps by 360 degrees.
 * rejection loop, sensitive range, 0 ambient
 alter ipd dc=0
 alter v.xfe.xdut.vprobe_vc acmag=1
 alter i.xfe.xdut.iprobe_vc acmag=0
 ac dec 20 100 1meg
-let tv = -v(xfe.xdut.vc_drv)/v(xfe.xdut.vc)
+let tv = -(v(xfe.xdut.vc_drv)-v(xfe.xdut.vr))/(v(xfe.xdut.vc)-v(xfe.xdut.vr))
 alter v.xfe.xdut.vprobe_vc acmag=0
 alter i.xfe.xdut.iprobe_vc acmag=1
 ac dec 20 100 1meg
@@ -85,7 +88,7 @@ alter ipd dc=50e-6
 alter v.xfe.xdut.vprobe_vc acmag=1
 alter i.xfe.xdut.iprobe_vc acmag=0
 ac dec 20 100 1meg
-let tv = -v(xfe.xdut.vc_drv)/v(xfe.xdut.vc)
+let tv = -(v(xfe.xdut.vc_drv)-v(xfe.xdut.vr))/(v(xfe.xdut.vc)-v(xfe.xdut.vr))
 alter v.xfe.xdut.vprobe_vc acmag=0
 alter i.xfe.xdut.iprobe_vc acmag=1
 ac dec 20 100 1meg
@@ -243,7 +246,7 @@ alter ipd dc=0
 alter v.xfe.xdut.vprobe_vc acmag=1
 alter i.xfe.xdut.iprobe_vc acmag=0
 ac dec 20 100 1meg
-let tv = -v(xfe.xdut.vc_drv)/v(xfe.xdut.vc)
+let tv = -(v(xfe.xdut.vc_drv)-v(xfe.xdut.vr))/(v(xfe.xdut.vc)-v(xfe.xdut.vr))
 alter v.xfe.xdut.vprobe_vc acmag=0
 alter i.xfe.xdut.iprobe_vc acmag=1
 ac dec 20 100 1meg
@@ -263,7 +266,7 @@ alter ipd dc=50e-6
 alter v.xfe.xdut.vprobe_vc acmag=1
 alter i.xfe.xdut.iprobe_vc acmag=0
 ac dec 20 100 1meg
-let tv = -v(xfe.xdut.vc_drv)/v(xfe.xdut.vc)
+let tv = -(v(xfe.xdut.vc_drv)-v(xfe.xdut.vr))/(v(xfe.xdut.vc)-v(xfe.xdut.vr))
 alter v.xfe.xdut.vprobe_vc acmag=0
 alter i.xfe.xdut.iprobe_vc acmag=1
 ac dec 20 100 1meg
