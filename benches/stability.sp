@@ -152,6 +152,8 @@ echo "cmfb_pm_deg = $&pm_cmfbs"
 echo "servo_pm_deg = $&pm_servos"
 echo "cm_pm_deg = $&pm_cms"
 
+* Both boosters are broken together. Broken alone, one booster sees the photodiode
+* loaded by the other side's inductive input, and its margin reads about 10 degrees high.
 * break both boosters, differential injection, sensitive range
 alter v.xfe.xdut.vprobe_xsp acmag=1
 alter v.xfe.xdut.vprobe_xsn acmag=-1
