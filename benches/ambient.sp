@@ -50,6 +50,10 @@ meas ac fl_s50 when gl=0 rise=1
 let f_s50 = fl_s50/1000
 echo "f_low_khz = $&f_s50"
 
+* in-band gain change with 50 uA of ambient light, as a magnitude
+let loss_s = abs($gain_s0 - $gain_s50)
+echo "gain_loss_db = $&loss_s"
+
 * fast range, 0 ambient: the static control lines change without parsing the circuit again
 alter ipd dc=0
 alter v.xfe.xctl.vcrs dc=0
@@ -78,10 +82,8 @@ meas ac fl_f50 when gl=0 rise=1
 let f_f50 = fl_f50/1000
 echo "f_low_khz = $&f_f50"
 
-* in-band gain change with 50 uA of ambient light, both ranges, as a magnitude
-let loss_s = abs($gain_s0 - $gain_s50)
+* in-band gain change with 50 uA of ambient light, as a magnitude
 let loss_f = abs($gain_f0 - $gain_f50)
-echo "gain_loss_db = $&loss_s"
 echo "gain_loss_db = $&loss_f"
 .endc
 .end

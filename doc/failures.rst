@@ -92,6 +92,44 @@ Title line read as a device
    A netlist whose first line was not a comment lost that line to .include
    parsing. Fix: every netlist begins with a comment title.
 
+Drawn core
+----------
+
+Odd unit counts drawn twice over
+   The ABBA order repeated itself for odd unit counts, so the sinks were
+   drawn with 20 units and the boosters with 10. LVS caught it. Fix: the
+   sinks, boosters and booster loads became four units each, so every
+   matched row is an exact common centroid.
+
+Tail gate bar and contacts off their rules
+   The poly bar joining the tail's 15 fingers touched the active (Cnt.f,
+   Gat.d), and the gate contacts sat 0.08 um below their Metal1 straps
+   (Cnt.h, M1.c). Fix: the bar starts 0.18 um above the active and the
+   contacts are centred on their straps.
+
+Tracks off the 5 nm grid
+   Four tracks over a 2.5 um unit were spaced at 0.625 um, off the kit's
+   5 nm drawing grid. Fix: track spacing rounded down to 10 nm.
+
+Inputs unbalanced by 1.2 to 2%
+   IN_P's source strips faced the AVSS dummies while IN_N's faced Y_P, and
+   each track spanned only its own vias, so one input's track was a pitch
+   longer. Fix: neighbouring units face each other with the same terminal,
+   the shared gate buses are split top and bottom, and every track runs the
+   whole row (54.67 and 54.58 fF extracted).
+
+Rejection gm lowered by the resistor segments
+   The kit's rsil model adds 4.5 Ohm at each end of a body, so cutting each
+   degeneration resistor into segments lowers the extracted gm. Ten
+   segments gave 2% under the schematic. Fix: eight segments of 55 um, 1.5%
+   under (rgc_gm bench, extracted).
+
+Biased input capacitance unreadable
+   Measured biased with the booster loops open, the input capacitance read
+   -7.6 pF at tt, because the common-gate device's gm acted through the slow
+   gate pole. Fix: the balance row measures the block unpowered, where it
+   reads a steady 0.09 fF.
+
 Error amplifier, level shifter and logic
 ----------------------------------------
 
@@ -146,6 +184,26 @@ Supply rejection of 27 dB
    on one gate only became a differential input current. Fix: the reference
    gate sees VR, VREJ filtered by 2 MOhm and 20 pF like VC, with the filter
    bypassed during the preset (53 dB at tt, psrr bench, schematic).
+
+Supply rejection of 24 dB at 100 kHz
+   With the filtered VR the rejection still fell to 24.0 dB at 100 kHz in
+   the sensitive range, on every mismatch sample alike (44 dB in the fast
+   range, the range ratio apart), so the cause was systematic. A sweep from
+   10 kHz to 10 MHz at tt showed AVDD ripple on VR through its filter
+   (0.098 V/V at 10 kHz) while VC stayed near AVSS, because the integrator
+   capacitors returned to AVSS. Fix: they return to VR, so VC follows VR and
+   the ripple is common mode on the rejection pair (worst of 20 samples at
+   tt: 47.1 dB at 100 kHz). It costs about 5 dB at 1 MHz, where the two
+   nodes' own couplings no longer cancel (57.3 to 51.7 dB at tt, psrr
+   bench, schematic).
+
+Rejection loop margin read as 389 degrees
+   After the integrator capacitors moved to VR, VR carried the integrator
+   current, and a break at VC measured against ground saw VR as a second
+   loop, so the phase wrapped by 360 degrees and the row passed on a
+   meaningless figure. Fix: the stability bench takes the break voltages
+   against VR (63.7 degrees at tt, within 0.4 degree of voltage injection
+   alone).
 
 Preset too short to balance the loop
    With a 2.4 us reset the preset could not charge VC from its power-up level

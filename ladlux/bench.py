@@ -293,10 +293,46 @@ def control_block(deck):
     return start, end + len(".endc")
 
 
-def operating_point_deck(deck):
-    """The deck's circuit with its control block replaced by one operating point."""
+# The line of a plain deck where its fast-range half begins
+FAST_HALF = "* fast range"
+SETUP_LINE = re.compile(r"^(set |save |let dv )")
+
+
+def range_halves(deck):
+    """The deck's two ranges as (deck, range change) pairs, or the deck alone.
+
+    The fast half keeps the control block's setup lines (set, save and the
+    DVDD level) and the lines from its marker on. Its range change is the
+    run of alter lines that follows the marker, which its own operating
+    point must see too.
+    """
     start, end = control_block(deck)
-    return (deck[:start] + ".control\nset num_threads=1\nsave all\nop\nset width=256\nprint all\n.endc"
+    circuit, tail = deck[:start], deck[end:]
+    lines = deck[start + len(".control"):end - len(".endc")].strip("\n").split("\n")
+    marks = [index for index, line in enumerate(lines) if line.startswith(FAST_HALF)]
+    if not marks:
+        return [(deck, [])]
+    if len(marks) > 1:
+        raise SimulationError(f"the deck has {len(marks)} lines that begin {FAST_HALF!r}")
+    split = marks[0]
+    setup = [line for line in lines[:split] if SETUP_LINE.match(line)]
+    change = []
+    for line in lines[split + 1:]:
+        if not line.startswith("alter "):
+            break
+        change.append(line)
+    if not change:
+        raise SimulationError("the fast half of the deck changes no control line")
+    sensitive = circuit + ".control\n" + "\n".join(lines[:split]) + "\n.endc" + tail
+    fast = circuit + ".control\n" + "\n".join(setup + lines[split:]) + "\n.endc" + tail
+    return [(sensitive, []), (fast, ["let dv = @vdvdd[dc]"] + change)]
+
+
+def operating_point_deck(deck, change=()):
+    """The deck's circuit with its control block replaced by one operating point after change."""
+    start, end = control_block(deck)
+    steps = "".join(line + "\n" for line in change)
+    return (deck[:start] + ".control\nset num_threads=1\n" + steps + "save all\nop\nset width=256\nprint all\n.endc"
             + deck[end:])
 
 
@@ -311,23 +347,36 @@ def nodeset_deck(deck, nodeset):
             + deck[start + len(".control"):])
 
 
-def solved_run(folder, name, header, netlist):
-    """Run a plain deck whose analyses start from its own first operating point.
+def solved_half(folder, name, deck, change):
+    """One range of a plain deck, run from the nodeset of its own operating point."""
+    voltages = node_voltages(run_ngspice(folder, f"{name}_op", operating_point_deck(deck, change), log))
+    nodeset = folder / f"{name}_nodeset.inc"
+    nodeset.write_text(f"* nodeset from the operating point of {name}_op.sp\n"
+                       + "\n".join(nodeset_lines(voltages, taps=True)) + "\n")
+    return run_ngspice(folder, name, nodeset_deck(deck, nodeset), log)
 
-    A first run solves the operating point once, by gmin stepping. Its node
-    voltages, less the nets that a range change moves, become the nodeset of
-    the second run, the deck itself, so that each of its analyses converges by
-    Newton iteration in either range and at either ambient level. Each still
-    solves its own operating point to the full tolerance.
+
+def solved_run(folder, name, header, netlist):
+    """Run a plain deck whose analyses start from the operating point of their own range.
+
+    A range change moves too many nodes for one nodeset, and at fast_hot and
+    85 C a nodeset without the range nets sent every analysis to gmin
+    stepping. So each range runs in its own process, side by side: a first
+    run solves its operating point once by gmin stepping, and its node
+    voltages become the nodeset of the second, the deck's own analyses of
+    that range, which then converge by Newton iteration. Each analysis
+    still solves its own operating point to the full tolerance.
     """
     folder = Path(folder)
     title, body = (ROOT / f"benches/{name}.sp").read_text().split("\n", 1)
     deck = f"{title}\n.include {header}\n.include {netlist}\n" + body.replace("$ROOT", str(ROOT))
-    voltages = node_voltages(run_ngspice(folder, f"{name}_op", operating_point_deck(deck), log))
-    nodeset = folder / f"{name}_nodeset.inc"
-    nodeset.write_text(f"* nodeset from the operating point of {name}_op.sp\n"
-                       + "\n".join(nodeset_lines(voltages, taps=True, ranges=False)) + "\n")
-    return figure_lines(run_ngspice(folder, name, nodeset_deck(deck, nodeset), log), DECK_FIGURES[name])
+    halves = range_halves(deck)
+    names = [name] if len(halves) == 1 else [f"{name}_sensitive", f"{name}_fast"]
+    with ThreadPoolExecutor(max_workers=len(halves)) as pool:
+        runs = [pool.submit(solved_half, folder, half_name, half, change)
+                for half_name, (half, change) in zip(names, halves)]
+        output = "\n".join(run.result() for run in runs)
+    return figure_lines(output, DECK_FIGURES[name])
 
 
 def main(argv):
