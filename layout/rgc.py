@@ -31,6 +31,9 @@ X_RES_LOAD = ROW_HALF + 17.0
 X_AVSS_OUT = ROW_HALF + 20.0
 X_AVDD_OUT = ROW_HALF + 21.2
 
+# booster capacitors, 26 um wide, 1.5 pF each
+CAP_L = 39.4
+
 
 class Core:
     def __init__(self):
@@ -362,10 +365,10 @@ def draw():
     y_cap = y + 1.0 + 3.0
     for side, net in ((-1, "GP"), (1, "GN")):
         x_cap = -27.0 if side < 0 else 1.0
-        core.place("cmim", {"w": "26u", "l": "26u"}, x_cap, y_cap)
+        core.place("cmim", {"w": "26u", "l": f"{CAP_L}u"}, x_cap, y_cap)
         # take the top plate out to the gate trunk
         edge = x_cap if side < 0 else x_cap + 26.0
-        y_strap = y_cap + 13.0
+        y_strap = y_cap + CAP_L / 2
         core.rect("topmetal1", edge - side * 1.0, y_strap - 0.82, side * (X_GATE + 1.0), y_strap + 0.82)
         core.cut("topvia1", side * X_GATE, y_strap, 0.42)
         core.pad("m5", side * X_GATE, y_strap, 0.8)
@@ -381,7 +384,7 @@ def draw():
         core.pad("m4", side * X_AVSS, y_ground)
         core.cut("via3", side * X_AVSS, y_ground)
         core.trunk_points[("AVSS", side * X_AVSS)].append(y_ground)
-    y_top = y_cap + 26.0 + 2.0
+    y_top = y_cap + CAP_L + 2.0
 
     print("rgc: joining the supply trunks")
     for side in (-1, 1):

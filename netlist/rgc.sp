@@ -31,8 +31,8 @@ xmblp GP PBL blp_s AVDD sg13_hv_pmos w=18u l=1u ng=4 as=4.77p ad=3.42p ps=29.12u
 xrsyp AVDD syp_s AVSS rhigh w=6u l=21.6u
 * gm/ID near 5 at 100 uA
 xmsyp Y_P PY syp_s AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-* about 1 pF sets the booster loop margin near 60 degrees with the photodiode
-xcgp GP AVSS cap_cmim w=26u l=26u
+* about 1.5 pF keeps the booster loop margin above 55 degrees with the photodiode at fast_hot
+xcgp GP AVSS cap_cmim w=26u l=39.4u
 
 * half N
 * matches half P
@@ -52,5 +52,5 @@ xrsyn AVDD syn_s AVSS rhigh w=6u l=21.6u
 * matches xmsyp
 xmsyn Y_N PY syn_s AVDD sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * matches xcgp
-xcgn GN AVSS cap_cmim w=26u l=26u
+xcgn GN AVSS cap_cmim w=26u l=39.4u
 .ends rgc
