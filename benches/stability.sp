@@ -212,6 +212,8 @@ echo "rgc_diff_pm_deg = $&pm_rgcds"
 echo "rgc_cm_pm_deg = $&pm_rgccs"
 echo "rgc_pm_deg = $&pm_rgcs"
 
+* ladlux.bench runs each range in its own ngspice process, so the fast
+* range's plots are numbered from ac1 again.
 * fast range: the static control lines change without parsing the circuit again
 alter v.xfe.xctl.vcrs dc=0
 alter v.xfe.xctl.vcrf dc=$&dv
@@ -233,7 +235,7 @@ ac dec 20 1meg 500meg
 let ip = i(v.xfe.xdut.vprobe_ap)
 let in = i(v.xfe.xdut.vprobe_an)
 let ti = -(ip-in)/((ip+1)-(in-1))
-let t = (ac15.tv*ti - 1)/(ac15.tv + ti + 2)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_tf when tm=1 fall=1
@@ -254,7 +256,7 @@ alter i.xfe.xdut.iprobe_vc acmag=1
 ac dec 20 100 1meg
 let ic = i(v.xfe.xdut.vprobe_vc)
 let ti = -ic/(ic+1)
-let t = (ac17.tv*ti - 1)/(ac17.tv + ti + 2)
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_rf0 when tm=1 fall=1
@@ -274,7 +276,7 @@ alter i.xfe.xdut.iprobe_vc acmag=1
 ac dec 20 100 1meg
 let ic = i(v.xfe.xdut.vprobe_vc)
 let ti = -ic/(ic+1)
-let t = (ac19.tv*ti - 1)/(ac19.tv + ti + 2)
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_rf50 when tm=1 fall=1
@@ -296,7 +298,7 @@ alter i.xfe.xdut.iprobe_ncm acmag=1
 ac dec 20 10k 1g
 let ix = i(v.xfe.xdut.vprobe_ncm)
 let ti = -ix/(ix+1)
-let t = (ac21.tv*ti - 1)/(ac21.tv + ti + 2)
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_cmfbf when tm=1 fall=1
@@ -314,7 +316,7 @@ alter i.xfe.xdut.iprobe_py acmag=1
 ac dec 20 10k 1g
 let ix = i(v.xfe.xdut.vprobe_py)
 let ti = -ix/(ix+1)
-let t = (ac23.tv*ti - 1)/(ac23.tv + ti + 2)
+let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_servof when tm=1 fall=1
@@ -323,7 +325,7 @@ let pm_servof = 180 + ph_servof
 alter i.xfe.xdut.iprobe_py acmag=0
 
 * print the lower common-mode margin
-let pm_cmfbf = ac22.pm_cmfbf
+let pm_cmfbf = ac8.pm_cmfbf
 let pm_cmf = pm_cmfbf
 if pm_servof < pm_cmfbf
   let pm_cmf = pm_servof
@@ -347,7 +349,7 @@ ac dec 20 1meg 5g
 let ip = i(v.xfe.xdut.vprobe_xsp)
 let in = i(v.xfe.xdut.vprobe_xsn)
 let ti = -(ip-in)/((ip+1)-(in-1))
-let t = (ac25.tv*ti - 1)/(ac25.tv + ti + 2)
+let t = (ac11.tv*ti - 1)/(ac11.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_rgcdf when tm=1 fall=1
@@ -371,7 +373,7 @@ ac dec 20 1meg 5g
 let ip = i(v.xfe.xdut.vprobe_xsp)
 let in = i(v.xfe.xdut.vprobe_xsn)
 let ti = -(ip+in)/((ip+1)+(in+1))
-let t = (ac27.tv*ti - 1)/(ac27.tv + ti + 2)
+let t = (ac13.tv*ti - 1)/(ac13.tv + ti + 2)
 let tm = mag(t)
 let tp = 180/pi*cph(t)
 meas ac fu_rgccf when tm=1 fall=1
@@ -381,7 +383,7 @@ alter i.xfe.xdut.iprobe_xsp acmag=0
 alter i.xfe.xdut.iprobe_xsn acmag=0
 
 * print the lower booster margin
-let pm_rgcdf = ac26.pm_rgcdf
+let pm_rgcdf = ac12.pm_rgcdf
 let pm_rgcf = pm_rgcdf
 if pm_rgccf < pm_rgcdf
   let pm_rgcf = pm_rgccf

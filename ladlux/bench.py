@@ -295,13 +295,14 @@ def control_block(deck):
 
 # The line of a plain deck where its fast-range half begins
 FAST_HALF = "* fast range"
-SETUP_LINE = re.compile(r"^(set |save |let dv )")
+SETUP_LINE = re.compile(r"^(set num_threads|save |let dv )")
 
 
 def range_halves(deck):
     """The deck's two ranges as (deck, range change) pairs, or the deck alone.
 
-    The fast half keeps the control block's setup lines (set, save and the
+    The fast half begins at the first line that begins with FAST_HALF. It is
+    a process of its own, so its plots are numbered from ac1 again. It keeps the control block's setup lines (set, save and the
     DVDD level) and the lines from its marker on. Its range change is the
     run of alter lines that follows the marker, which its own operating
     point must see too.
@@ -312,8 +313,6 @@ def range_halves(deck):
     marks = [index for index, line in enumerate(lines) if line.startswith(FAST_HALF)]
     if not marks:
         return [(deck, [])]
-    if len(marks) > 1:
-        raise SimulationError(f"the deck has {len(marks)} lines that begin {FAST_HALF!r}")
     split = marks[0]
     setup = [line for line in lines[:split] if SETUP_LINE.match(line)]
     change = []

@@ -1,7 +1,7 @@
 """The plain decks that ladlux.bench runs twice: the operating point, then the deck from its nodeset."""
 import pytest
 
-from ladlux.bench import nodeset_deck, nodeset_lines, operating_point_deck
+from ladlux.bench import nodeset_deck, nodeset_lines, operating_point_deck, range_halves
 from ladlux.spice import SimulationError, figure_lines, node_voltages
 
 DECK = """* Ladlux test deck
@@ -77,3 +77,54 @@ def test_range_nets_are_left_out_of_the_deck_nodeset():
                 "xfe.xdut.xerr.ext_a": 1.2, "xfe.xdut.vc": 1.77}
     assert nodeset_lines(voltages, taps=True, ranges=False) == [".nodeset v(xfe.xdut.vc)=1.770000000e+00"]
     assert len(nodeset_lines(voltages, taps=True)) == 5
+
+
+# Split a deck into its two ranges
+TWO_RANGES = """* Ladlux two-range deck
+vin in 0 1
+.control
+set num_threads=1
+save v(out_p) v(out_n)
+let dv = @vdvdd[dc]
+ac dec 1 100k 1meg
+set gain_s = 40
+echo "psrr_db = 40"
+
+* fast range: the static control lines change
+alter v.xfe.xctl.vcrs dc=0
+alter v.xfe.xctl.vcrf dc=$&dv
+ac dec 1 100k 1meg
+echo "psrr_db = 50"
+
+* fast range, second case
+op
+.endc
+.end
+"""
+
+
+def test_a_deck_without_a_fast_half_runs_whole():
+    assert range_halves(DECK) == [(DECK, [])]
+
+
+def test_each_range_keeps_its_own_analyses():
+    (sensitive, no_change), (fast, change) = range_halves(TWO_RANGES)
+    assert no_change == []
+    assert 'echo "psrr_db = 40"' in sensitive and "vcrf" not in sensitive
+    assert 'echo "psrr_db = 40"' not in fast and 'echo "psrr_db = 50"' in fast
+    assert "save v(out_p) v(out_n)" in fast and "* fast range, second case" in fast
+    assert "set num_threads=1" in fast and "set gain_s" not in fast
+    assert change == ["let dv = @vdvdd[dc]", "alter v.xfe.xctl.vcrs dc=0", "alter v.xfe.xctl.vcrf dc=$&dv"]
+
+
+def test_the_fast_operating_point_sees_the_range_change():
+    _, (fast, change) = range_halves(TWO_RANGES)
+    deck = operating_point_deck(fast, change)
+    assert deck.index("alter v.xfe.xctl.vcrf") < deck.index("\nop\n")
+    assert 'echo "psrr_db = 50"' not in deck
+
+
+def test_a_fast_half_that_changes_nothing_fails():
+    deck = TWO_RANGES.replace("alter v.xfe.xctl.vcrs dc=0\nalter v.xfe.xctl.vcrf dc=$&dv\n", "")
+    with pytest.raises(SimulationError, match="changes no control line"):
+        range_halves(deck)
