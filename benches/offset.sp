@@ -22,13 +22,15 @@ cload out_p out_n 0.5p
 set num_threads=1
 save v(out_p) v(out_n)
 
+* the DVDD level for the control lines
+let dv = @vdvdd[dc]
+
 * sensitive range, as the netlist sets it
 op
 let off_s = abs(v(out_p)-v(out_n))*1000
 echo "offset_mv = $&off_s"
 
 * fast range: the static control lines change without parsing the circuit again
-let dv = @vdvdd[dc]
 alter v.xfe.xctl.vcrs dc=0
 alter v.xfe.xctl.vcrf dc=$&dv
 alter v.xfe.xctl.vcof dc=$&dv

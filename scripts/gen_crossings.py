@@ -273,10 +273,13 @@ def main(argv):
         start = min(span[3] for span in spans)
         end = max(span[4] for span in spans)
         run_minutes = sum(span[4] - span[3] for span in spans) / 60
+        # count the benches that ran at once, at each start
+        peak = max(sum(1 for other in spans if other[3] <= span[3] < other[4]) for span in spans)
         text += ["Run time", "--------", "",
                  f"The last run took {(end - start) / 60:.1f} minutes of wall time and "
-                 f"{run_minutes:.1f} run-minutes, two benches at a time.",
-                 "Each bench runs one simulation at a time.", ""]
+                 f"{run_minutes:.1f} bench-minutes, with up to {peak} benches at a time.",
+                 "The command benches run the two ranges of a deck side by side, and the",
+                 "start-up bench one power-up at a time.", ""]
         text += list_table(["Crossing", "Bench", "Minutes", "signoff exit status"], [20, 20, 10, 20],
                            [[crossing, bench, f"{(stop - begin) / 60:.1f}", str(status)]
                             for crossing, bench, status, begin, stop in spans])
