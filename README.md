@@ -72,17 +72,53 @@ The plot is the pulse bench at tt (schematic, reset code, logic in the loop):
 range change. `doc/gmid.png` holds the gm/ID tables the devices were sized
 from (`make gmid`).
 
+## Drawn core
+
+The input core, rgc (both RGC halves and the rejection pair with its rsil
+degeneration), is drawn by `layout/rgc.py`, which places the kit's PCells one
+at a time. The common-gate pair, the boosters, the sinks, the PMOS sources at
+Y and the rejection pair are each a row of four units a device in ABBA order
+with a dummy at each end, the two rsil resistors are interleaved in eight
+segments each, and the two 1.5 pF booster capacitors sit side by side. The
+N half is the mirror image of the P half. The core is 105.4 um by 206.1 um.
+
+![rgc layout](doc/rgc_layout.png)
+
+`signoff/rgc.toml` signs the core off on its own, at the corners of
+`signoff/rgc.limits.toml`, with the kit's DRC, an LVS match and a
+capacitance-only extraction (583 fF of wiring). Its two rows are the
+rejection pair's transconductance (rgc_gm bench, 180 to 225 uS, 184.0 uS
+extracted at fast_hot) and the input capacitance balance with the block
+unpowered (rgc_cap bench, within 2 fF, 0.089 fF extracted at slow_cold). A
+stray plate on IN_P, which passes DRC and LVS, is planted as a fault
+(`tests/faults/in_p_plate.patch`) and reads 6.42 fF on the balance row.
+`signoff/ladlux.toml` gives rgc its layout, so every whole-circuit row
+simulates the extracted core with the other blocks from their schematics.
+
+## Temperature drift
+
+The trimmed transimpedance follows temperature: it falls by 9.7% (slow_cold)
+to 13.8% (fast_hot) at -40 C and rises by 8.8% (slow_cold) to 12.1%
+(fast_hot) at 85 C (trim bench, 27 C trim, sensitive range, schematic
+strings). About two thirds of each feedback string is rsil, whose
+coefficient is about +3100 ppm/K, and the rhigh share does not cancel it.
+The trim corrects the process spread at 27 C only, so the drift is in
+addition to the trim error.
+
 ## Using it
 
-You need these tools on the PATH: `signoff` (the project's sign-off command),
-ngspice 45 with d_cosim and the Icarus shim, Icarus Verilog, Python 3 with
-pytest, NumPy and Matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`.
-`.ci/run` installs the Python packages and checks for the rest.
+You need these tools on the PATH: `signoff` (the project's sign-off command,
+which the project needs for every check), ngspice 45 with d_cosim and the
+Icarus shim, Icarus Verilog, Python 3 with pytest, NumPy and Matplotlib, a
+Python with the KLayout module in `$PYTHON_EXE`, and the IHP SG13G2 kit under
+`$PDK_ROOT`. `.ci/run` installs the Python packages and checks for the rest.
 
 | Command | What it does |
 |---|---|
 | `make demo` | runs the pulse bench of the whole front end, with its logic, at typical, prints its figures and writes `build/demo/pulse.png` |
-| `make test` | runs the Python tests, checks the generated files, builds the logic and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the Python tests, checks the generated files, builds the logic and the layout, and runs `signoff run` on every configuration in `signoff/`, side by side |
+| `make layout` | draws the input core with the kit's PCells into `build/gds/rgc.gds` and plots it to `doc/rgc_layout.png` |
+| `make crossings` | runs the shortest whole-circuit benches at the crossings of the corners (outside CI, about 10 minutes at `CROSSING_JOBS=6`) and writes `doc/crossings.rst` |
 | `make gmid` | sweeps the gm/ID tables of sg13_hv NMOS and PMOS and writes `doc/gmid.png` |
 | `make generated` | rewrites the generated netlists (`netlist/fb_*.sp`, `benches/core_probed.inc`) |
 
@@ -94,13 +130,15 @@ stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. The last clean-clone
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one SPICE subcircuit a block, and `ladlux_core.sp`, the analog top with its estimated wire loads |
+| `netlist/` | one SPICE subcircuit a block, and `ladlux_core.sp`, the analog top with the estimated loads of the pads and of the routes between blocks |
+| `layout/` | `rgc.py`, the KLayout script that draws the input core, and its plot script |
 | `rtl/` | `ladlux_ctrl.sv`, the control logic, and its d_cosim wrapper |
 | `benches/` | the ngspice decks of every row, their fixtures, and the gm/ID sweep |
 | `ladlux/` | the production trim procedure and the command benches that run it with ngspice as the tester |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `signoff/` | the sign-off configurations of the front end and of the drawn core, the specification's limits and the pending list |
+| `crossings/` | the configuration of the corner crossings, run by `make crossings` outside CI |
 | `doc/` | the design review, the design failures met, and plots |
-| `tests/` | the Python tests and their inputs |
+| `tests/` | the Python tests, their inputs, and the planted faults (`tests/faults/`) |
 
 ## Pins
 
