@@ -13,6 +13,27 @@ RGC booster loop margin of 49 degrees
    photodiode. Cause: about 0.6 pF at the common-gate gate. Fix: a 1 pF
    cap_cmim at each gate, for 58 to 62 degrees at the three corners.
 
+Booster margin of 47 degrees at fast_hot
+   Broken at XS_P and XS_N together, the booster loops had 47.1 degrees in
+   the fast range at fast_hot and 85 C (stability bench, schematic), where
+   the earlier estimate on block copies, each booster broken alone, read
+   58 to 62 degrees. Fix: 1.5 pF at each common-gate gate instead of 1 pF,
+   for 58.3 degrees there (stability bench, fast_hot, 85 C, rgc extracted).
+
+Closed-loop peaking in the fast range
+   With the 2 pF photodiode the fast range's response peaked by 0.5 to 1.2
+   dB at tt and by 1.8 to 3.3 dB at fast_hot, the higher figure at 85 C (ac
+   bench, schematic, 1 pF booster capacitors). Taken as a two-pole loop, the
+   amplifier's 58-degree margin accounts for about 0.3 dB. The rest is put
+   down to the input stage by a hand analysis of the design review, not by a
+   separate run: the RGC's input impedance rises with frequency as the
+   booster's gain falls, so with the photodiode its current gain has a zero
+   and a complex pole pair that lift it by about 2 dB near 30 to 45 MHz,
+   where the fast range's -3 dB point lies. The 1.5 pF booster capacitors
+   cut the fast_hot figures to 1.3 to 2.8 dB (ac bench, rgc extracted). No
+   row limits the peaking, and both ranges' figures are printed at every
+   corner (peaking_sensitive, peaking_fast).
+
 Flicker noise of the Y current source
    The rhigh degeneration of the Y source, 2 um wide at 100 uA, gave
    4.5 pA/rtHz at 10 kHz. Cause: rhigh flicker grows as the current density
@@ -264,6 +285,15 @@ Every operating point by gmin stepping
    its node voltages as two nodesets, with and without the tap nets, and run
    each analysis in one of two sessions started from them, moving to the
    other when an analysis falls back to gmin stepping.
+
+Every stability analysis at 85 C by gmin stepping
+   The stability bench solved one operating point and started its 28 AC
+   analyses from a nodeset without the range nets. At fast_hot and 85 C
+   every one of them fell back to gmin stepping, so a run took 11 minutes
+   against 4 at -40 C. With the range nets in, Newton iteration converged,
+   but one nodeset cannot hold both ranges. Fix: each range of a plain deck
+   runs in its own process from the nodeset of its own operating point, side
+   by side, which brought the same run to 42 s with the same figures.
 
 Time step held down by the logic
    The pulse bench took 12,886 time points for 56 us, because its 10 MHz

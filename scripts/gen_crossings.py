@@ -77,7 +77,8 @@ def read_log(path):
         elif match := END_LINE.match(line):
             times = (match.group(2), int(match.group(3)), int(match.group(4)), int(match.group(5)))
         elif not ((match := RUN_LINE.match(line))
-                  and all(FIGURE_ITEM.match(item) for item in match.group(4).split(", "))):
+                  and all(FIGURE_ITEM.match(item)
+                          for item in re.sub(r" and \d+ more$", "", match.group(4)).split(", "))):
             messages.append(line)
     return verdicts, messages, times
 

@@ -28,7 +28,7 @@ def main():
         axis.set_xlabel("time (us)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("OUT_P - OUT_N (mV)")
-    figure.suptitle("Pulse bench, tt, schematic, reset code", fontsize=9)
+    figure.suptitle("Pulse bench, tt, rgc extracted, reset code", fontsize=9)
     figure.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png)

@@ -29,45 +29,57 @@ capacitors, on a 3.0 to 3.6 V analog supply and a 1.2 V logic supply, from
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated
-by `signoff` with the bench named, in the last full run of `signoff run` on a
-clean clone unless the row says otherwise. "tt" is 3.3 V and 27 C unless a
-temperature is given. The whole table at every corner is written to
+Every figure below comes from the last clean-clone run of `bash .ci/run`,
+simulated by `signoff` with the bench named. In every whole-circuit row the
+input core (rgc) is its extracted layout and every other block its
+schematic; the table says "rgc extracted" for these. "tt" is 3.3 V and 27 C
+unless a temperature is given. The whole table at every corner is written to
 `build/signoff/ladlux/spec/table.md` by `make test`.
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| function_typical: pulse height over nominal, both ranges | 0.9 to 1.1 | 0.9999 to 1.0001 | pulse, tt, schematic |
-| function_corners: the same at every corner, -40 and 85 C | 0.6 to 1.5 | 0.739 (fast_hot, -40 C) to 1.272 (slow_cold, 85 C) | pulse, all corners, schematic |
-| trim_sensitive: error after trim, 3.0 and 3.6 V | at most 2% | 0.40% (fast_hot, 3.6 V) | trim, all corners at 27 C, schematic |
-| trim_fast: fast range with the same code | at most 3% | 0.24% (fast_hot, 3.0 V) | trim, all corners at 27 C, schematic |
-| trim_step: largest step between codes | at most 1.5% | 1.27% (slow_cold, 3.0 V) | trim, all corners at 27 C, schematic |
-| trim_span (own row): nominal inside the code span | at least 1% | 1.05% (slow_cold, 3.0 V) | trim, all corners at 27 C, schematic |
-| range_ratio (own row): fast over sensitive at the kept code | at most 1% | 0.47% (fast_hot, 3.6 V) | trim, all corners at 27 C, schematic |
-| untrimmed error at code 13 (reported) | none | -15.8% (fast_hot, 3.6 V) to +15.4% (slow_cold, 3.0 V), sensitive range | trim, all corners at 27 C, schematic |
-| drift of the trimmed gain to -40 / 85 C (reported) | none | -13.7% (fast_hot) to -9.6% (slow_cold) at -40 C, +8.7% (slow_cold) to +12.1% (fast_hot) at 85 C | trim, all corners, schematic |
-| bandwidth_sensitive | at least 4 MHz | 11.1 MHz | ac, slow_cold, 85 C, schematic |
-| bandwidth_fast | at least 30 MHz | 46.8 MHz | ac, slow_cold, 85 C, schematic |
-| noise: input noise 10 kHz to 4 MHz, 85 C | at most 6 pA/rtHz (stretch 4) | 2.46 pA/rtHz | noise, fast_hot, 85 C, schematic |
-| ambient_offset with 50 uA | at most 20 mV | 0.26 mV | ambient, slow_cold, 85 C, schematic |
-| ambient_offset_mismatch, 20 samples | at most 20 mV | 6.55 mV | offset, slow_cold, sample 5, schematic |
-| ambient_gain_loss with 50 uA | at most 1 dB | 0.0011 dB | ambient, slow_cold, -40 C, schematic |
-| rejection_corner, 0 and 50 uA | at most 20 kHz | 7.07 kHz | ambient, fast_hot, -40 C, schematic |
-| supply_rejection at 1 MHz, 20 samples | at least 35 dB | 48.9 dB | psrr, slow_cold, sample 12, schematic |
-| supply_current, larger range | at most 3.0 mA | 1.64 mA | supply, tt, schematic |
-| stability_tia: transimpedance loop margin | at least 45 deg | 58.8 deg (fast range, fast_hot, 85 C) | stability, all corners, schematic |
-| stability_rejection: rejection loop margin | at least 45 deg | 52.1 deg (fast range, 0 uA, fast_hot, 85 C) | stability, all corners, schematic |
-| stability_cm, stability_rgc | at least 45 deg | not measured by the bench yet (see signoff/pending) | |
-| startup_final_offset (own row): offset at the end of the record | at most 20 mV | 0.43 mV (slow_cold, -40 C) | startup, all corners, schematic |
-| startup: settling after power-up | at most 1000 us | 217.8 us (slow_cold, -40 C) | startup, all corners, schematic |
+| function_typical: pulse height over nominal, both ranges | 0.9 to 1.1 | 0.9979 to 0.9988 | pulse, tt, rgc extracted |
+| function_corners: the same at every corner, -40 and 85 C | 0.6 to 1.5 | 0.737 (fast_hot, -40 C) to 1.268 (slow_cold, 85 C) | pulse, all corners, rgc extracted |
+| trim_sensitive: error after trim, 3.0 and 3.6 V | at most 2% | 0.51% (fast_hot, 3.6 V) | trim, all corners at 27 C, rgc extracted |
+| trim_fast: fast range with the same code | at most 3% | 0.53% (tt, 3.6 V) | trim, all corners at 27 C, rgc extracted |
+| trim_step: largest step between codes | at most 1.5% | 1.26% (slow_cold, 3.0 V) | trim, all corners at 27 C, rgc extracted |
+| trim_span (own row): nominal inside the code span | at least 1% | 1.31% (slow_cold, 3.6 V) | trim, all corners at 27 C, rgc extracted |
+| range_ratio (own row): fast over sensitive at the kept code | at most 1% | 0.28% (slow_cold, 3.6 V) | trim, all corners at 27 C, rgc extracted |
+| untrimmed error at code 13 (reported) | none | -15.8% (fast_hot, 3.6 V) to +15.1% (slow_cold, 3.6 V), sensitive range | trim, all corners at 27 C, rgc extracted |
+| drift of the trimmed gain to -40 / 85 C (reported) | none | -13.8% (fast_hot) to -9.7% (slow_cold) at -40 C, +8.8% (slow_cold) to +12.1% (fast_hot) at 85 C | trim, all corners, rgc extracted |
+| bandwidth_sensitive | at least 4 MHz | 11.6 MHz | ac, slow_cold, 85 C, rgc extracted |
+| bandwidth_fast | at least 30 MHz | 40.1 MHz | ac, slow_cold, 85 C, rgc extracted |
+| peaking_sensitive, peaking_fast (reported) | none | 0.31 dB and 2.85 dB (fast_hot, 85 C) | ac, all corners, rgc extracted |
+| noise: input noise 10 kHz to 4 MHz, 85 C | at most 6 pA/rtHz (stretch 4) | 2.39 pA/rtHz | noise, fast_hot, 85 C, rgc extracted |
+| ambient_offset with 50 uA | at most 20 mV | 0.27 mV | ambient, slow_cold, 85 C, rgc extracted |
+| ambient_offset_mismatch, 20 samples | at most 20 mV | 11.06 mV | offset, slow_cold, sample 9, rgc extracted |
+| ambient_gain_loss with 50 uA | at most 1 dB | 0.0012 dB | ambient, slow_cold, -40 C, rgc extracted |
+| rejection_corner, 0 and 50 uA | at most 20 kHz | 6.95 kHz | ambient, fast_hot, -40 C, rgc extracted |
+| supply_rejection at 1 MHz, 20 samples | at least 35 dB | 45.8 dB | psrr, slow_cold, sample 5, rgc extracted |
+| supply_rejection_100k (own row) at 100 kHz, 20 samples | at least 35 dB | 45.2 dB | psrr, tt, sample 17, rgc extracted |
+| supply_current, larger range | at most 3.0 mA | 1.64 mA | supply, tt, rgc extracted |
+| stability_tia: transimpedance loop margin | at least 45 deg | 59.1 deg (fast_hot, 85 C) | stability, all corners, rgc extracted |
+| stability_rejection: rejection loop margin | at least 45 deg | 52.3 deg (fast_hot, 85 C) | stability, all corners, rgc extracted |
+| stability_cm: output CMFB and input CM servo, broken at their block pins | at least 45 deg | 61.5 deg (servo, sensitive range, tt, 85 C) | stability, all corners, rgc extracted |
+| stability_rgc: both boosters broken together at XS_P and XS_N | at least 45 deg | 58.3 deg (fast_hot, 85 C) | stability, all corners, rgc extracted |
+| startup_final_offset (own row): offset at the end of the record | at most 20 mV | 0.43 mV (slow_cold, -40 C) | startup, all corners, rgc extracted |
+| startup: settling after power-up | at most 1000 us | 309.1 us (slow_cold, 85 C) | startup, all corners, rgc extracted |
+| rejection_gm (rgc alone): rejection pair transconductance | 180 to 225 uS | 184.0 uS (fast_hot) to 211.7 uS (slow_cold) | rgc_gm, all corners, extracted |
+| input_cap_balance (rgc alone): IN_P less IN_N, unpowered | within 2 fF | 0.089 fF | rgc_cap, all corners, extracted |
 | model_bandwidth, eye_stretch, logic_bench, flow_slack, flow_violations | | not built yet (see signoff/pending) | |
+
+The planted faults are caught: a stray plate on IN_P reads 6.42 fF on
+input_cap_balance (rgc_cap, extracted), and the servo's compensation
+capacitor moved to its mirror node reads 26.9 deg on stability_cm
+(stability, tt, 85 C, rgc extracted).
 
 Rows that are not met yet, and parts that are not built yet, are listed with
 their reasons in `signoff/pending`, which CI prints.
 
 ![Pulse response](doc/pulse.png)
 
-The plot is the pulse bench at tt (schematic, reset code, logic in the loop):
+The plot is the pulse bench at tt (rgc extracted, reset code, logic in the
+loop) of the clean-clone run above:
 1 uA for 400 ns in the sensitive range, then 10 uA in the fast range after a
 range change. `doc/gmid.png` holds the gm/ID tables the devices were sized
 from (`make gmid`).
@@ -105,6 +117,23 @@ coefficient is about +3100 ppm/K, and the rhigh share does not cancel it.
 The trim corrects the process spread at 27 C only, so the drift is in
 addition to the trim error.
 
+## Sign-off notes
+
+These are behaviours of `signoff` seen while the core was drawn and the
+crossings were run. None of them leaves a check open.
+
+- LVS compares the drawn length of rsil resistors within 1% (a rejection
+  resistor drawn 424 um long against 440 um failed LVS), although
+  `signoff help drawn` says that resistor bodies are not compared. A
+  resistor drawn short is therefore an LVS error, and the planted layout
+  fault is a stray plate that only the balance row sees.
+- A row's `at` temperature replaces the temperature of a corner given with
+  `--corner`, and a row held at tt alone is run at the corner given. The
+  crossings configuration therefore copies each row without `at`, and
+  `doc/crossings.rst` marks the tt-only rows not applicable.
+- `signoff sim -j1` still runs a command bench beside a deck, so
+  `make crossings` starts one `signoff sim` for each bench and crossing.
+
 ## Using it
 
 You need these tools on the PATH: `signoff` (the project's sign-off command,
@@ -124,7 +153,9 @@ Python with the KLayout module in `$PYTHON_EXE`, and the IHP SG13G2 kit under
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. The last clean-clone
-`bash .ci/run` took 28 minutes on 8 cores and ended `SIGNOFF OPEN`.
+`bash .ci/run` took 24 minutes on 8 cores (1435 s, with an empty HOME) and
+ended `SIGNOFF OPEN` for `signoff/ladlux.toml` and `SIGNOFF PASS` for
+`signoff/rgc.toml`, which run side by side.
 
 ## Layout of the repository
 
