@@ -151,6 +151,25 @@ Biased input capacitance unreadable
    gate pole. Fix: the balance row measures the block unpowered, where it
    reads a steady 0.09 fF.
 
+Rows moved by extraction
+   The whole specification was run twice on the same sources, once with rgc
+   extracted (the clean-clone run) and once with every block from its
+   schematic, and each row's worst figure was set against its margin on the
+   schematic. Two rows moved by more than a tenth of their margin.
+   ambient_offset_mismatch rose from 6.55 to 11.06 mV (a third of its 13.45
+   mV margin, offset bench, slow_cold), and the rms over the 20 samples rose
+   by about a third at every corner (2.14 to 2.85 mV at tt). The extracted
+   core holds each matched device as four single-finger units and each
+   degeneration resistor as eight segments, each an instance with its own
+   mismatch, and the kit's width error of each instance does not shrink with
+   its area (see Error amplifier offset of 3.4 mV sigma), which is the
+   likely cause; no run isolated it. The row still holds with 8.9 mV to
+   spare. On rgc alone, rejection_gm fell from 187.2 to 184.0 uS at fast_hot
+   (3.2 of its 7.2 uS margin, rgc_gm bench), because of the segments' end
+   resistance (see Rejection gm lowered by the resistor segments). Every
+   other row moved by at most 7% of its margin (supply_rejection_100k 45.9
+   to 45.2 dB, stability_rejection 51.9 to 52.3 degrees).
+
 Error amplifier, level shifter and logic
 ----------------------------------------
 

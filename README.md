@@ -106,6 +106,10 @@ stray plate on IN_P, which passes DRC and LVS, is planted as a fault
 (`tests/faults/in_p_plate.patch`) and reads 6.42 fF on the balance row.
 `signoff/ladlux.toml` gives rgc its layout, so every whole-circuit row
 simulates the extracted core with the other blocks from their schematics.
+Against a run with every block from its schematic, extraction moved two rows
+by more than a tenth of their margin: ambient_offset_mismatch (6.55 to
+11.06 mV, offset, slow_cold) and rejection_gm (187.2 to 184.0 uS, rgc_gm,
+fast_hot). `doc/failures.rst` gives their causes.
 
 ## Temperature drift
 
