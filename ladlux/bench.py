@@ -90,20 +90,14 @@ class FrontEnd:
 # the inner nets of their 32 level shifters.
 CODE_NODE = re.compile(r"^xfe\.(ct\d+|xdut\.tb?\d+|xdut\.xls\d+\..*)$")
 
-# Nets that a range change moves: the range and OTA range lines, their level
-# shifters, and the error amplifier's steered outputs.
-RANGE_NODE = re.compile(r"^xfe\.(cr[sf]|cof|xdut\.(rsb?|rfb?|ofb?|xls(rs|rf|of)\..*"
-                        r"|xerr\.(ext_[ab]|ofb?_slow)))$")
 
-
-def nodeset_lines(voltages, taps, ranges=True):
-    """.nodeset lines for the circuit nodes, with or without the tap nets and the range nets.
+def nodeset_lines(voltages, taps):
+    """.nodeset lines for the circuit nodes, with or without the tap nets.
 
     Device-internal nodes and the sources' own terminals are left out.
     """
     return [f".nodeset v({name})={value:.9e}" for name, value in sorted(voltages.items())
-            if "#" not in name and not name.endswith("_src") and (taps or not CODE_NODE.match(name))
-            and (ranges or not RANGE_NODE.match(name))]
+            if "#" not in name and not name.endswith("_src") and (taps or not CODE_NODE.match(name))]
 
 
 def open_front_end(folder, body, dvdd, vdd, temp, fast=False):
@@ -302,10 +296,10 @@ def range_halves(deck):
     """The deck's two ranges as (deck, range change) pairs, or the deck alone.
 
     The fast half begins at the first line that begins with FAST_HALF. It is
-    a process of its own, so its plots are numbered from ac1 again. It keeps the control block's setup lines (set, save and the
-    DVDD level) and the lines from its marker on. Its range change is the
-    run of alter lines that follows the marker, which its own operating
-    point must see too.
+    a process of its own, so its plots are numbered from ac1 again. It keeps
+    the control block's setup lines (SETUP_LINE) and the lines from its
+    marker on. Its range change is the run of alter lines that follows the
+    marker, which its own operating point must see too.
     """
     start, end = control_block(deck)
     circuit, tail = deck[:start], deck[end:]

@@ -1,7 +1,7 @@
 """The plain decks that ladlux.bench runs twice: the operating point, then the deck from its nodeset."""
 import pytest
 
-from ladlux.bench import nodeset_deck, nodeset_lines, operating_point_deck, range_halves
+from ladlux.bench import nodeset_deck, operating_point_deck, range_halves
 from ladlux.spice import SimulationError, figure_lines, node_voltages
 
 DECK = """* Ladlux test deck
@@ -70,13 +70,6 @@ def test_a_deck_with_no_control_block_fails():
     for build in (operating_point_deck, lambda deck: nodeset_deck(deck, "x.inc")):
         with pytest.raises(SimulationError, match="no .control"):
             build("* deck\nvin in 0 1\n.end\n")
-
-
-def test_range_nets_are_left_out_of_the_deck_nodeset():
-    voltages = {"xfe.crs": 3.3, "xfe.xdut.rsb": 0.0, "xfe.xdut.xlsrf.lat": 3.3,
-                "xfe.xdut.xerr.ext_a": 1.2, "xfe.xdut.vc": 1.77}
-    assert nodeset_lines(voltages, taps=True, ranges=False) == [".nodeset v(xfe.xdut.vc)=1.770000000e+00"]
-    assert len(nodeset_lines(voltages, taps=True)) == 5
 
 
 # Split a deck into its two ranges
