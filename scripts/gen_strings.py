@@ -56,8 +56,8 @@ def string(block, rf, rsw, rsil_w, rhigh_w, pw, png, nw, nl, range_pin, cf=None)
     add(f"* Code 13 at typical: {fmt(fix/1e3)}k rsil, {fmt(rhi/1e3)}k rhigh, 13 x {fmt(seg)} rsil, "
         f"2 x {fmt(rsw)} switch = {fmt(rf/1e3)}k.")
     add("* Shares of the code-13 string: rsil 52%, rhigh 20%, segments 1.12% each, switches 13%.")
-    add("* The segments are rsil, so the step stays under 1.35% at every res corner. Code 31 at bcs")
-    add("* reaches +3% and code 0 at wcs -2.3%, so both end codes keep margin.")
+    add("* The segments are rsil, so the step stays under 1.35% at every res corner. Nominal lies")
+    add("* 1.31% (slow_cold) to 1.40% (fast_hot) inside the span of codes 0 to 31 on the trim bench.")
     add("* Switch widths scale with the string, so the switch share is the same in both strings")
     add("* and one code gives the same ratio in both ranges.")
     for side in ("P", "N"):
