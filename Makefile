@@ -74,12 +74,13 @@ crossings: rtl build/gds/rgc.gds
 # prints the reasons of failed runs only there. A missed row stops nothing.
 $(CROSSINGS_OUT)/%.log:
 	@mkdir -p $(dir $@)
-	@echo "crossings: run $(word 2,$(subst /, ,$*)) at $(word 1,$(subst /, ,$*))"
-	@start=$$(date +%s); \
-	LADLUX_STARTUP_WORKERS=1 signoff sim crossings/ladlux_crossings.toml $(word 2,$(subst /, ,$*)) \
-	  --corner $(word 1,$(subst /, ,$*)) -j1 --out $(CROSSINGS_OUT)/$* > $@ 2>&1; \
+	@crossing=$(word 1,$(subst /, ,$*)); bench=$(word 2,$(subst /, ,$*)); \
+	echo "crossings: run $$bench at $$crossing"; \
+	start=$$(date +%s); \
+	LADLUX_STARTUP_WORKERS=1 signoff sim crossings/ladlux_crossings.toml $$bench \
+	  --corner $$crossing -j1 --out $(CROSSINGS_OUT)/$* > $@ 2>&1; \
 	status=$$?; \
-	echo "crossing $(word 1,$(subst /, ,$*)) bench $(word 2,$(subst /, ,$*)) exit $$status, from $$start to $$(date +%s) s" >> $@; \
+	echo "crossing $$crossing bench $$bench exit $$status, from $$start to $$(date +%s) s" >> $@; \
 	tail -n 1 $@
 
 # gm/ID tables of sg13_hv NMOS and PMOS
