@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PULSE_RUN := build/signoff/ladlux.sim.pulse/spec/pulse/tt
 
-.PHONY: all demo test pytest checks signoff layout crossings gmid generated clean
+.PHONY: all demo test pytest checks signoff layout crossings gmid generated model model-report clean
 
-all: rtl
+all: rtl model
 
 include rtl/rtl.mk
 
@@ -18,7 +18,7 @@ demo: rtl build/gds/rgc.gds
 	$(PYTHON) scripts/plot_pulse.py $(PULSE_RUN)/pulse_wave.txt build/demo/pulse.png
 
 # Python tests, generated-file checks, then sign-off of every configuration
-test: pytest checks rtl signoff
+test: pytest checks rtl model signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -28,7 +28,7 @@ checks:
 	$(PYTHON) scripts/gen_strings.py --check
 
 # Run every configuration side by side, then print each log in turn
-signoff: rtl build/gds/rgc.gds
+signoff: rtl model build/gds/rgc.gds
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
 	@mkdir -p build/logs
@@ -42,6 +42,15 @@ signoff: rtl build/gds/rgc.gds
 	  echo "signoff: log of $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
+
+# Behavioural model, compiled for ngspice
+MODEL_OSDI := build/model/ladlux.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ladlux.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # Drawn input core and its plot
 layout: build/gds/rgc.gds doc/rgc_layout.png
