@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PULSE_RUN := build/signoff/ladlux.sim.pulse/spec/pulse/tt
 
-.PHONY: all demo test pytest checks signoff layout crossings gmid generated clean
+.PHONY: all demo test pytest checks logic signoff layout crossings gmid generated clean
 
 all: rtl
 
@@ -16,6 +16,10 @@ include rtl/rtl.mk
 demo: rtl build/gds/rgc.gds
 	signoff sim signoff/ladlux.toml pulse --corner tt
 	$(PYTHON) scripts/plot_pulse.py $(PULSE_RUN)/pulse_wave.txt build/demo/pulse.png
+
+# Self-checking bench and reset test of the control logic
+logic:
+	$(PYTHON) -m ladlux.logic
 
 # Python tests, generated-file checks, then sign-off of every configuration
 test: pytest checks rtl signoff

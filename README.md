@@ -149,6 +149,7 @@ Python with the KLayout module in `$PYTHON_EXE`, and the IHP SG13G2 kit under
 | Command | What it does |
 |---|---|
 | `make demo` | runs the pulse bench of the whole front end, with its logic, at typical, prints its figures and writes `build/demo/pulse.png` |
+| `make logic` | runs the self-checking bench and the reset test of the control logic in Icarus and prints their failures |
 | `make test` | runs the Python tests, checks the generated files, builds the logic and the layout, and runs `signoff run` on every configuration in `signoff/`, side by side |
 | `make layout` | draws the input core with the kit's PCells into `build/gds/rgc.gds` and plots it to `doc/rgc_layout.png` |
 | `make crossings` | runs the shortest whole-circuit benches at the crossings of the corners (outside CI, about 10 minutes at `CROSSING_JOBS=6`) and writes `doc/crossings.rst` |
@@ -173,7 +174,7 @@ ended `SIGNOFF OPEN` for `signoff/ladlux.toml` and `SIGNOFF PASS` for
 | `signoff/` | the sign-off configurations of the front end and of the drawn core, the specification's limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, run by `make crossings` outside CI |
 | `doc/` | the design review, the design failures met, and plots |
-| `tests/` | the Python tests, their inputs, and the planted faults (`tests/faults/`) |
+| `tests/` | the Python tests, their inputs, the testbenches of the control logic (`tests/logic/`), and the planted faults (`tests/faults/`) |
 
 ## Pins
 
