@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PULSE_RUN := build/signoff/ladlux.sim.pulse/spec/pulse/tt
 
-.PHONY: all demo test pytest checks signoff layout crossings gmid generated clean
+.PHONY: all demo test pytest checks signoff layout crossings curves gmid generated clean
 
 all: rtl
 
@@ -82,6 +82,29 @@ $(CROSSINGS_OUT)/%.log:
 	status=$$?; \
 	echo "crossing $$crossing bench $$bench exit $$status, from $$start to $$(date +%s) s" >> $@; \
 	tail -n 1 $@
+
+# Datasheet curves, run once outside CI into doc/*.png
+CURVES_OUT := build/signoff/curves
+CURVE_BENCHES := curve_trim curve_response curve_noise curve_supply
+CURVE_AT_curve_noise := --at temp=27,85
+
+# Run the curve benches two at a time, then plot them. The noise bench runs its
+# two temperatures one after the other, so never more than two ngspice run.
+curves: build/gds/rgc.gds
+	rm -rf $(CURVES_OUT)
+	$(MAKE) -j2 $(CURVE_BENCHES:%=$(CURVES_OUT)/%.log)
+	$(PYTHON) scripts/plot_curves.py $(CURVES_OUT) doc
+
+$(CURVES_OUT)/%.log:
+	@mkdir -p $(dir $@)
+	@echo "curves: run $*"
+	@start=$$(date +%s); \
+	signoff sim curves/ladlux_curves.toml $* --corner tt $(CURVE_AT_$*) -j1 \
+	  --out $(CURVES_OUT)/$* > $@ 2>&1; \
+	status=$$?; \
+	echo "curves: $* exit $$status after $$(( $$(date +%s) - start )) s" | tee -a $@; \
+	if [ $$status -ne 0 ]; then tail -n 5 $@; fi; \
+	exit $$status
 
 # gm/ID tables of sg13_hv NMOS and PMOS
 gmid:
