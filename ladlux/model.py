@@ -347,7 +347,7 @@ set num_threads=1
 
 
 MODEL_AC = """save v(out_p) v(out_n)
-ac dec 40 300k 2g
+ac dec 40 100 2g
 let zt = v(out_p)-v(out_n)
 wrdata zt.txt zt
 let gd = db(zt)
@@ -355,15 +355,17 @@ let ztr = real(zt)
 meas ac g_ref find gd at=300k
 meas ac zt_ref find ztr at=300k
 let gl = gd - g_ref + 3
-meas ac f_3db when gl=0 fall=1
+meas ac f_3db when gl=0 fall=last
+meas ac f_low when gl=0 rise=1
 echo "bw_hz = $&f_3db"
+echo "f_low_hz = $&f_low"
 echo "zt_ohm = $&zt_ref"
 """
 
 
 def model_bandwidth(folder, card, vdd, dvdd, fast):
     deck = model_deck("Ladlux model bandwidth", card, vdd, dvdd, fast, "ipd pd_k pd_a dc 0 ac 1", MODEL_AC)
-    return parse_figures(run_ngspice(folder, "model_ac", deck, log), ["bw_hz", "zt_ohm"])
+    return parse_figures(run_ngspice(folder, "model_ac", deck, log), ["bw_hz", "f_low_hz", "zt_ohm"])
 
 
 def bandwidth_error_pct(model_hz, transistor_hz):
@@ -518,7 +520,7 @@ def model_bench(folder, header, netlist, vdd, dvdd):
             f"{measured['bw_hz'] / 1e6:.2f} MHz transistors, Zt {model[name]['zt_ohm']:.0f} against "
             f"{measured['zt_ohm']:.0f} Ohm")
         figures += [(f"bw_{name}_mhz", measured["bw_hz"] / 1e6), (f"model_bw_{name}_mhz", model[name]["bw_hz"] / 1e6),
-                    ("bw_error_pct", error)]
+                    ("bw_error_pct", error), ("f_low_khz", model[name]["f_low_hz"] / 1e3)]
     figures += list(eye_result.items())
     return figures
 
