@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PULSE_RUN := build/signoff/ladlux.sim.pulse/spec/pulse/tt
 
-.PHONY: all demo test pytest checks signoff layout crossings gmid generated clean
+.PHONY: all demo test pytest checks signoff layout crossings gmid generated flow clean
 
 all: rtl
 
@@ -91,6 +91,10 @@ gmid:
 generated:
 	$(PYTHON) scripts/gen_strings.py
 	$(PYTHON) scripts/gen_probed_core.py
+
+# Control logic through the stock OpenROAD flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
