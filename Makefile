@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PULSE_RUN := build/signoff/ladlux.sim.pulse/spec/pulse/tt
 
-.PHONY: all demo test pytest checks logic signoff layout crossings curves gmid generated model model-report clean
+.PHONY: all demo test pytest checks logic signoff layout crossings curves gmid generated model model-report flow clean
 
 all: rtl model
 
@@ -127,6 +127,10 @@ gmid:
 generated:
 	$(PYTHON) scripts/gen_strings.py
 	$(PYTHON) scripts/gen_probed_core.py
+
+# Control logic through the stock OpenROAD flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
