@@ -56,6 +56,13 @@ $(MODEL_OSDI): model/ladlux.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# Model eye over a long record, outside CI, from the model bench at tt
+MODEL_RUN := build/signoff/model_report
+
+model-report: rtl model build/gds/rgc.gds
+	signoff sim signoff/ladlux.toml model --corner tt --out $(MODEL_RUN)
+	$(PYTHON) scripts/model_report.py $(MODEL_RUN)/spec/model/tt/model doc/eye.png
+
 # Drawn input core and its plot
 layout: build/gds/rgc.gds doc/rgc_layout.png
 

@@ -441,11 +441,12 @@ def eye_figures(times, vdiff, bits, unit, skip_bits, steps=80):
     return height, min(1.0, (high - low + 1) / steps)
 
 
-def eye_run(folder, card, vdd, dvdd, noise_density):
-    bits = prbs7(127 * EYE_PERIODS, state=EYE_SEED)
+def eye_run(folder, card, vdd, dvdd, noise_density, periods=EYE_PERIODS):
+    """The model's eye in the fast range; returns its figures and its record."""
+    bits = prbs7(127 * periods, state=EYE_SEED)
     times, current = eye_source(bits, noise_density, EYE_SEED)
     folder.mkdir(parents=True, exist_ok=True)
-    pwl = folder / "eye_source.inc"
+    pwl = folder.resolve() / "eye_source.inc"
     pwl.write_text("* seeded PRBS7 and noise photocurrent\nisig pd_k pd_a pwl(\n"
                    + "".join(f"+ {time:.6e} {value:.6e}\n" for time, value in zip(times, current)) + "+ )\n")
     stop = len(bits) / BIT_RATE
@@ -460,8 +461,12 @@ def eye_run(folder, card, vdd, dvdd, noise_density):
         raise SimulationError(f"eye record: {error}") from error
     if data.ndim != 2 or data.shape[1] < 2:
         raise SimulationError("the eye record holds no waveform")
-    height, width = eye_figures(data[:, 0], data[:, 1], bits, 1 / BIT_RATE, skip_bits=127)
-    return {"eye_open": 1 if height > 0 else 0, "eye_height_mv": 1e3 * height, "eye_width_ui": width}
+    try:
+        height, width = eye_figures(data[:, 0], data[:, 1], bits, 1 / BIT_RATE, skip_bits=127)
+    except ValueError as error:
+        raise SimulationError(f"eye: {error}") from error
+    figures = {"eye_open": 1 if height > 0 else 0, "eye_height_mv": 1e3 * height, "eye_width_ui": width}
+    return figures, (data[:, 0], data[:, 1], bits)
 
 
 # The bench
@@ -511,7 +516,7 @@ def model_bench(folder, header, netlist, vdd, dvdd):
                 for name in RANGES}
         eye = pool.submit(eye_run, folder / "model_eye", card, vdd, dvdd, parameters["noise_fast"])
         model = {name: run.result() for name, run in runs.items()}
-        eye_result = eye.result()
+        eye_result, _ = eye.result()
     figures = []
     for name in RANGES:
         measured = transistor[name][1]
