@@ -135,7 +135,8 @@ was eased for any of them.
      - medium
      - The model carries the RGC current gain as a zero and a complex pole
        pair, fitted from the rgc block run with the 2 pF photodiode.
-     - model_bandwidth (not built yet)
+     - model_bandwidth (met: the fit is a zero near 30 MHz and a pole pair
+       near 43 MHz with Q 0.69 at tt, model bench)
    * - DR17
      - The crossings varied AVDD alone, although the level shifter is
        weakest at AVDD 3.6 V with DVDD 1.08 V at slow and cold.

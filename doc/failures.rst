@@ -323,3 +323,46 @@ Time step held down by the logic
    devices; restoring 7 stopped the fast_hot power-up at -40 C at the range
    change, where the erramp's dump node is kicked above AVDD, so both logic
    benches keep trtol at 1.
+
+Behavioural model
+-----------------
+
+Sensitive range 9% wide with a one-pole amplifier
+   The first model built its two-pole closed loop from the amplifier's A0
+   and its GBW read at 1 MHz, with the input capacitance and the strings'
+   Rf and Cf summed from the block runs. It read 15.96 MHz against 14.62 MHz
+   for the transistors in the sensitive range at tt (9.2%). The amplifier is
+   no one-pole amplifier: its Miller zero leaves its phase 72 degrees from
+   the inversion at 30 MHz rather than 90, so the real loop is better
+   damped than the formula. Composing the loop from the measured gain curve
+   instead matched the sensitive range within 0.2%.
+
+Fast range 5% wide from a composed loop
+   With the measured curves of the amplifier, the strings' two-port and the
+   rgc's output admittance, the fast range still read 54.8 MHz against
+   51.6 MHz. The loop closed at its pins and driven by a test current at Y
+   gave 6% less gain at 30 MHz than the composition, so the composition
+   missed a path of its own. Adding the current that the fast string draws
+   through the amplifier's output impedance (550 Ohm at 50 MHz) moved it
+   only to 54.3 MHz from 54.8 MHz, and the rest was not isolated. Fix: the
+   model bench runs the amplifier loop closed by its own strings, with every
+   load of Y and of the outputs, and the rgc's output admittance is folded
+   in from its own run. The fast range then read 2.2% wide at tt.
+
+Closed loop of the fast range that is no two-pole response at slow_cold
+   At slow_cold the fast range's loop gain sags by 2.5 dB between 10 and
+   100 MHz before it falls, and a least-squares fit of a pole pair over the
+   band ran to the edge of its search. Fix: the fit weights the error in dB
+   around the -3 dB point of the whole chain, since the bandwidth depends on
+   the gain there. The worst bandwidth error is 6.1% (slow_cold, fast range).
+
+Model's rejection corner higher than the transistors'
+   The model's rejection loop is an integrator alone, and its corner at tt
+   reads 7.65 kHz against 5.36 kHz for the transistors (curve_response).
+   The transistors' response rises by 2.7 dB near 16 kHz, so their loop has
+   a second pole that the model leaves out, probably the 4 kHz reference
+   filter of the rejection pair, which no run isolated. No row compares the
+   two corners. The model's corner
+   is held to the specification's 20 kHz (model_rejection_corner), which
+   the planted degeneration fault breaks.
+

@@ -13,7 +13,6 @@ from .trim import CODES, RESET_CODE
 
 OSDI = ROOT / "build/model/ladlux.osdi"
 RANGES = ("sensitive", "fast")
-CODE_LINES = CODES
 
 # photodiode and pads of the front end, as in benches/fixture.inc and ladlux_core
 PHOTODIODE_CAP = 2e-12
@@ -105,11 +104,11 @@ def operating_point_include(voltages, fast):
     lines = ["* operating point of the front end, from front_end_op.sp"]
     lines += [f".param op_{name}={value:.9e}" for name, value in sorted(params.items())]
     lines.append(f".param code={RESET_CODE} fast={int(fast)} preset=0")
-    taps = [f"T{line}" for line in range(CODE_LINES)] + [f"TB{line}" for line in range(CODE_LINES)]
-    controls = " ".join(f"ct{line}" for line in range(CODE_LINES))
+    taps = [f"T{line}" for line in range(CODES)] + [f"TB{line}" for line in range(CODES)]
+    controls = " ".join(f"ct{line}" for line in range(CODES))
     lines.append(".subckt shifted_lines AVDD DVDD RS RSB RF RFB " + " ".join(taps))
     lines.append(f"xctl {controls} crs crf cpre cof static_ctrl")
-    for line in range(CODE_LINES):
+    for line in range(CODES):
         lines.append(f"xls{line} AVDD 0 DVDD ct{line} T{line} TB{line} lvlshift")
         lines.append(f"cw_t{line} T{line} 0 5f")
         lines.append(f"cw_tb{line} TB{line} 0 5f")
@@ -124,6 +123,7 @@ BLOCK_FIGURES = {
     "model_tia": ["a0", "gbw_hz", "fu_hz", "gf_s", "abuf", "rout_ohm", "gf14_s"],
     "model_erramp": ["gm_err_s", "cint_f"],
     "model_loop": ["loop_zt_ohm"],
+    "model_outbuf": ["vout_low", "vout_high"],
 }
 
 
@@ -260,7 +260,7 @@ def minus_3db(frequency, transimpedance):
 
 # Parameters
 
-def model_parameters(transistor, rgc, amplifier, erramp, curves, vdd):
+def model_parameters(transistor, rgc, amplifier, erramp, follower_swing, curves):
     """The model's parameters from the block runs of one corner.
 
     transistor, amplifier, erramp and curves are keyed by range; curves holds
@@ -280,8 +280,8 @@ def model_parameters(transistor, rgc, amplifier, erramp, curves, vdd):
         "grej": rgc["rej_gain_s"],
         "rout": amplifier["sensitive"]["rout_ohm"],
         "vout_cm": 0.5 * (sensitive["out_p"] + sensitive["out_n"]),
-        "vout_high": vdd - 1.0,
-        "vout_low": 0.4,
+        "vout_high": follower_swing["vout_high"],
+        "vout_low": follower_swing["vout_low"],
         "idd": transistor["sensitive"][1]["idd_a"],
         "riref": sensitive["iref"] / 10e-6,
     }
@@ -483,7 +483,7 @@ def model_bench(folder, header, netlist, vdd, dvdd):
         transistor = {name: run.result() for name, run in runs.items()}
 
     # block runs at each range's operating point
-    jobs = {("model_rgc", "sensitive"): "model_rgc"}
+    jobs = {("model_rgc", "sensitive"): "model_rgc", ("model_outbuf", "sensitive"): "model_outbuf"}
     for name in RANGES:
         jobs[("model_tia", name)] = "model_tia"
         jobs[("model_loop", name)] = "model_loop"
@@ -499,7 +499,8 @@ def model_bench(folder, header, netlist, vdd, dvdd):
         parameters = model_parameters(
             transistor, blocks[("model_rgc", "sensitive")],
             {name: blocks[("model_tia", name)] for name in RANGES},
-            {name: blocks[("model_erramp", name)] for name in RANGES}, curves, vdd)
+            {name: blocks[("model_erramp", name)] for name in RANGES},
+            blocks[("model_outbuf", "sensitive")], curves)
     except ValueError as error:
         raise SimulationError(f"parameters: {error}") from error
     notes = [f"* amplifier open loop, {name} range: A0 {block['a0']:.0f}, GBW {block['gbw_hz'] / 1e6:.1f} MHz, "

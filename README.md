@@ -142,9 +142,11 @@ crossings were run. None of them leaves a check open.
 
 You need these tools on the PATH: `signoff` (the project's sign-off command,
 which the project needs for every check), ngspice 45 with d_cosim and the
-Icarus shim, Icarus Verilog, Python 3 with pytest, NumPy and Matplotlib, a
-Python with the KLayout module in `$PYTHON_EXE`, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `.ci/run` installs the Python packages and checks for the rest.
+Icarus shim, Icarus Verilog, OpenVAF, Yosys and OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with pytest, NumPy and
+Matplotlib, a Python with the KLayout module in `$PYTHON_EXE`, and the IHP
+SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and
+checks for the rest.
 
 | Command | What it does |
 |---|---|
@@ -153,6 +155,10 @@ Python with the KLayout module in `$PYTHON_EXE`, and the IHP SG13G2 kit under
 | `make test` | runs the Python tests, checks the generated files, builds the logic and the layout, and runs `signoff run` on every configuration in `signoff/`, side by side |
 | `make layout` | draws the input core with the kit's PCells into `build/gds/rgc.gds` and plots it to `doc/rgc_layout.png` |
 | `make crossings` | runs the shortest whole-circuit benches at the crossings of the corners (outside CI, about 10 minutes at `CROSSING_JOBS=6`) and writes `doc/crossings.rst` |
+| `make model` | compiles the Verilog-A model `model/ladlux.va` with OpenVAF into `build/model/ladlux.osdi` |
+| `make model-report` | runs the model bench at tt, then the model over 20 periods of PRBS7, and plots the eye to `doc/eye.png` (outside CI, about a minute) |
+| `make flow` | runs the control logic through the stock OpenROAD flow at the slow and fast corners and prints its slack and violations |
+| `make curves` | runs the datasheet's curve benches at tt and plots them to `doc/*.png` (outside CI, about 6 minutes) |
 | `make gmid` | sweeps the gm/ID tables of sg13_hv NMOS and PMOS and writes `doc/gmid.png` |
 | `make generated` | rewrites the generated netlists (`netlist/fb_*.sp`, `benches/core_probed.inc`) |
 
@@ -169,11 +175,14 @@ ended `SIGNOFF OPEN` for `signoff/ladlux.toml` and `SIGNOFF PASS` for
 | `netlist/` | one SPICE subcircuit a block, and `ladlux_core.sp`, the analog top with the estimated loads of the pads and of the routes between blocks |
 | `layout/` | `rgc.py`, the KLayout script that draws the input core, and its plot script |
 | `rtl/` | `ladlux_ctrl.sv`, the control logic, and its d_cosim wrapper |
+| `model/` | `ladlux.va`, the behavioural model of the analog core |
+| `flow/` | the OpenROAD flow configuration, constraints and script of the control logic |
+| `curves/` | the configuration of the datasheet's curve benches, run by `make curves` |
 | `benches/` | the ngspice decks of every row, their fixtures, and the gm/ID sweep |
-| `ladlux/` | the production trim procedure and the command benches that run it with ngspice as the tester |
+| `ladlux/` | the production trim procedure, the command benches that run it with ngspice as the tester, the model bench and the logic bench |
 | `signoff/` | the sign-off configurations of the front end and of the drawn core, the specification's limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, run by `make crossings` outside CI |
-| `doc/` | the design review, the design failures met, and plots |
+| `doc/` | the datasheet, the design review, the design failures met, and plots |
 | `tests/` | the Python tests, their inputs, the testbenches of the control logic (`tests/logic/`), and the planted faults (`tests/faults/`) |
 
 ## Pins
