@@ -7,7 +7,7 @@ module ladlux(AVDD, AVSS, IN_P, IN_N, OUT_P, OUT_N, IREF, RANGE);
   electrical AVDD, AVSS, IN_P, IN_N, OUT_P, OUT_N, IREF, RANGE;
 
   // Internal states hold currents as volts across SCALE.
-  electrical rgc1, rgc2, sens1, sens2, fast1, fast2, buf, vc;
+  electrical rgc1, rgc2, sens1, sens2, fast1, fast2, follower, vc;
 
   // trim code and range threshold
   (* type="instance" *) parameter integer code = 13 from [0:31];
@@ -100,8 +100,8 @@ module ladlux(AVDD, AVSS, IN_P, IN_N, OUT_P, OUT_N, IREF, RANGE);
     vfast = -zt * V(fast1) / SCALE;
 
     // followers with their swing limits
-    I(buf) <+ tbuf * ddt(V(buf)) + V(buf) - abuf * ((1 - fast) * vsens + fast * vfast);
-    vd = V(buf);
+    I(follower) <+ tbuf * ddt(V(follower)) + V(follower) - abuf * ((1 - fast) * vsens + fast * vfast);
+    vd = V(follower);
     swing = min(vout_high - vout_cm, vout_cm - vout_low);
     half = swing * tanh(0.5 * vd / swing);
     I(OUT_P, AVSS) <+ (V(OUT_P, AVSS) - (vout_cm + half)) / rout;

@@ -66,15 +66,26 @@ unless a temperature is given. The whole table at every corner is written to
 | startup: settling after power-up | at most 1000 us | 309.1 us (slow_cold, 85 C) | startup, all corners, rgc extracted |
 | rejection_gm (rgc alone): rejection pair transconductance | 180 to 225 uS | 184.0 uS (fast_hot) to 211.7 uS (slow_cold) | rgc_gm, all corners, extracted |
 | input_cap_balance (rgc alone): IN_P less IN_N, unpowered | within 2 fF | 0.089 fF | rgc_cap, all corners, extracted |
-| model_bandwidth, eye_stretch, logic_bench, flow_slack, flow_violations | | not built yet (see signoff/pending) | |
+| model_bandwidth: model against transistors, reset code, both ranges | at most 10% | 6.07% (fast range, slow_cold: 64.36 against 60.68 MHz) | model, all corners, model and rgc extracted |
+| model_rejection_corner (own row): the model's rejection corner | at most 20 kHz | 10.91 kHz (fast_hot) | model, all corners, model |
+| eye_stretch: model eye, fast range, 50 uA ambient, PRBS7 at 25 Mb/s | open (1) | open, 91.3 mV high (fast_hot) | model, all corners, model |
+| logic_bench: self-checking bench and Icarus reset test | no failure | 0 failures | logic, Icarus |
+| flow_slack: worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.189 ns (hold, fast) | flow, OpenROAD routed |
+| flow_violations: routing, antenna, slew, capacitance and fanout | none | 0 | flow, OpenROAD routed |
 
-The planted faults are caught: a stray plate on IN_P reads 6.42 fF on
-input_cap_balance (rgc_cap, extracted), and the servo's compensation
-capacitor moved to its mirror node reads 26.9 deg on stability_cm
-(stability, tt, 85 C, rgc extracted).
+The four planted faults are caught (faults check of the same run): a stray
+plate on IN_P reads 6.42 fF on input_cap_balance (rgc_cap, extracted), the
+servo's compensation capacitor moved to its mirror node reads 26.9 deg on
+stability_cm (stability, tt, 85 C, rgc extracted), the error amplifier's
+degeneration drawn at a tenth of its length moves the model's rejection corner
+to 30.8 to 36.2 kHz (model, all corners, model_rejection_corner), and a tap
+change that opens the old tap before it closes the new one gives 556 failures
+on logic_bench (logic, Icarus).
 
 Rows that are not met yet, and parts that are not built yet, are listed with
-their reasons in `signoff/pending`, which CI prints.
+their reasons in `signoff/pending`, which CI prints. It is empty: every row
+of the specification is built and met. The datasheet, `doc/datasheet.rst`,
+gives these figures as minimum, typical and maximum, with the main curves.
 
 ![Pulse response](doc/pulse.png)
 
