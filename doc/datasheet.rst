@@ -278,7 +278,7 @@ tt.
      - model, fast range, 50 uA ambient, 10 uA PRBS7 at 25 Mb/s
      - 91.3
      - 98.0
-     - 100.7
+     - 100.8
      - mV
      - model bench, model
 

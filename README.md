@@ -175,9 +175,11 @@ checks for the rest.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. The last clean-clone
-`bash .ci/run` took 24 minutes on 8 cores (1435 s, with an empty HOME) and
-ended `SIGNOFF OPEN` for `signoff/ladlux.toml` and `SIGNOFF PASS` for
-`signoff/rgc.toml`, which run side by side.
+`bash .ci/run` (commit ef93a30, with an empty HOME) took 23 minutes on 8 cores
+(1384 s) and ended `SIGNOFF PASS` for both `signoff/ladlux.toml` and
+`signoff/rgc.toml`, which run side by side. The logic and flow benches run
+beside the analog ones; the model bench takes about a minute a corner, and
+the faults check took 146 s.
 
 ## Layout of the repository
 
