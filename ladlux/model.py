@@ -39,8 +39,23 @@ def log(message):
 
 # Transistor front end
 
+# Zt of an AC sweep, written to zt.txt, and its dB level under the 300 kHz value plus 3 dB
+ZT_LEVEL = """let zt = v(out_p)-v(out_n)
+wrdata zt.txt zt
+let gd = db(zt)
+let ztr = real(zt)
+meas ac g_ref find gd at=300k
+meas ac zt_ref find ztr at=300k
+let gl = gd - g_ref + 3
+"""
+FIXTURE_PARAMS = ".param code=13 fast=0"
+
+
 def transistor_deck(header, netlist, fast):
-    body = fixture(header, netlist).replace(".param code=13 fast=0", f".param code={RESET_CODE} fast={int(fast)}")
+    body = fixture(header, netlist)
+    if FIXTURE_PARAMS not in body:
+        raise SimulationError(f"the front-end fixture no longer sets {FIXTURE_PARAMS!r}")
+    body = body.replace(FIXTURE_PARAMS, f".param code={RESET_CODE} fast={int(fast)}")
     return f"Ladlux front end for the model bench\n{body}" + """
 .control
 set num_threads=1
@@ -50,14 +65,7 @@ let density = inoise_total/sqrt(4meg-10k)
 echo "noise_a = $&density"
 save v(out_p) v(out_n)
 ac dec 40 300k 2g
-let zt = v(out_p)-v(out_n)
-wrdata zt.txt zt
-let gd = db(zt)
-let ztr = real(zt)
-meas ac g_ref find gd at=300k
-meas ac zt_ref find ztr at=300k
-let gl = gd - g_ref + 3
-meas ac f_3db when gl=0 fall=1
+""" + ZT_LEVEL + """meas ac f_3db when gl=0 fall=1
 echo "bw_hz = $&f_3db"
 echo "zt_ohm = $&zt_ref"
 .endc
@@ -263,12 +271,12 @@ def minus_3db(frequency, transimpedance):
 def model_parameters(transistor, rgc, amplifier, erramp, follower_swing, curves):
     """The model's parameters from the block runs of one corner.
 
-    transistor, amplifier, erramp and curves are keyed by range; curves holds
-    each range's run folders (rgc and amplifier).
+    transistor, amplifier and erramp are keyed by range. curves holds the run
+    folders: the rgc run's, and the amplifier and loop runs' of each range.
     """
     voltages = {name: transistor[name][0] for name in RANGES}
     rin = rgc["rin_ohm"]
-    frequency, gain = read_complex(curves["sensitive"]["rgc"] / "rgc_gain.txt")
+    frequency, gain = read_complex(curves["rgc"] / "rgc_gain.txt")
     h0, fz, fp, qp = fit_zero_pole_pair(frequency, gain / input_transfer(frequency, rin))
     sensitive = voltages["sensitive"]
     parameters = {
@@ -286,17 +294,19 @@ def model_parameters(transistor, rgc, amplifier, erramp, follower_swing, curves)
         "riref": sensitive["iref"] / 10e-6,
     }
     sweep = np.logspace(3, 9, 241)
+    rgc_output = resample(curves["rgc"] / "rgc_output.txt", sweep)
+    rgc_gain = resample(curves["rgc"] / "rgc_gain.txt", sweep)
     for name, short in zip(RANGES, ("sens", "fast")):
-        block, folder = amplifier[name], curves[name]["amplifier"]
+        block, folder = amplifier[name], curves["amplifier"][name]
         rf = 1 / block["gf_s"]
         # The rgc's own admittance at Y takes its share of the current.
-        rgc_folder = curves["sensitive"]["rgc"]
-        half = resample(curves[name]["loop"] / "loop_output.txt", sweep) / (
-            1 + resample(rgc_folder / "rgc_output.txt", sweep) * resample(curves[name]["loop"] / "loop_input.txt", sweep))
+        loop = curves["loop"][name]
+        half = resample(loop / "loop_output.txt", sweep) / (
+            1 + rgc_output * resample(loop / "loop_input.txt", sweep))
 
         # fit around the -3 dB point of the whole chain
         follower = resample(folder / "follower.txt", sweep)
-        chain = half * resample(rgc_folder / "rgc_gain.txt", sweep) * follower
+        chain = half * rgc_gain * follower
         z0, fn, zeta = fit_two_pole(sweep, half, minus_3db(sweep, chain))
         abuf, fbuf = fit_one_pole(sweep, follower)
         parameters.update({
@@ -348,14 +358,7 @@ set num_threads=1
 
 MODEL_AC = """save v(out_p) v(out_n)
 ac dec 40 100 2g
-let zt = v(out_p)-v(out_n)
-wrdata zt.txt zt
-let gd = db(zt)
-let ztr = real(zt)
-meas ac g_ref find gd at=300k
-meas ac zt_ref find ztr at=300k
-let gl = gd - g_ref + 3
-meas ac f_3db when gl=0 fall=last
+""" + ZT_LEVEL + """meas ac f_3db when gl=0 fall=last
 meas ac f_low when gl=0 rise=1
 echo "bw_hz = $&f_3db"
 echo "f_low_hz = $&f_low"
@@ -492,9 +495,9 @@ def model_bench(folder, header, netlist, vdd, dvdd):
         runs = {key: pool.submit(block_run, folder / f"{key[0]}_{key[1]}", bench, header, netlist,
                                  transistor[key[1]][0], key[1] == "fast") for key, bench in jobs.items()}
         blocks = {key: run.result() for key, run in runs.items()}
-    curves = {name: {"rgc": folder / "model_rgc_sensitive", "amplifier": folder / f"model_tia_{name}",
-                     "loop": folder / f"model_loop_{name}"}
-              for name in RANGES}
+    curves = {"rgc": folder / "model_rgc_sensitive",
+              "amplifier": {name: folder / f"model_tia_{name}" for name in RANGES},
+              "loop": {name: folder / f"model_loop_{name}" for name in RANGES}}
     try:
         parameters = model_parameters(
             transistor, blocks[("model_rgc", "sensitive")],
