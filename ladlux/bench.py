@@ -340,13 +340,18 @@ def nodeset_deck(deck, nodeset):
             + deck[start + len(".control"):])
 
 
-def solved_half(folder, name, deck, change):
-    """One range of a plain deck, run from the nodeset of its own operating point."""
-    voltages = node_voltages(run_ngspice(folder, f"{name}_op", operating_point_deck(deck, change), log))
+def solved_deck(folder, name, deck, change=()):
+    """One range of a plain deck, run from the nodeset of its own operating point.
+
+    Returns the operating point's node voltages, what its run printed, and
+    what the deck printed.
+    """
+    operating_point = run_ngspice(folder, f"{name}_op", operating_point_deck(deck, change), log)
+    voltages = node_voltages(operating_point)
     nodeset = folder / f"{name}_nodeset.inc"
     nodeset.write_text(f"* nodeset from the operating point of {name}_op.sp\n"
                        + "\n".join(nodeset_lines(voltages, taps=True)) + "\n")
-    return run_ngspice(folder, name, nodeset_deck(deck, nodeset), log)
+    return voltages, operating_point, run_ngspice(folder, name, nodeset_deck(deck, nodeset), log)
 
 
 def solved_run(folder, name, header, netlist):
@@ -366,9 +371,9 @@ def solved_run(folder, name, header, netlist):
     halves = range_halves(deck)
     names = [name] if len(halves) == 1 else [f"{name}_sensitive", f"{name}_fast"]
     with ThreadPoolExecutor(max_workers=len(halves)) as pool:
-        runs = [pool.submit(solved_half, folder, half_name, half, change)
+        runs = [pool.submit(solved_deck, folder, half_name, half, change)
                 for half_name, (half, change) in zip(names, halves)]
-        output = "\n".join(run.result() for run in runs)
+        output = "\n".join(run.result()[2] for run in runs)
     return figure_lines(output, DECK_FIGURES[name])
 
 

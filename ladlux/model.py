@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .bench import nodeset_deck, nodeset_lines, operating_point_deck
-from .spice import ROOT, SimulationError, fixture, node_voltages, parse_figures, run_ngspice
+from .bench import solved_deck
+from .spice import ROOT, SimulationError, fixture, parse_figures, run_ngspice
 from .trim import CODES, RESET_CODE
 
 OSDI = ROOT / "build/model/ladlux.osdi"
@@ -84,14 +84,9 @@ def supply_current(text):
 def transistor_range(folder, header, netlist, fast):
     """Operating point, then bandwidth and noise of one range at the reset code."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = transistor_deck(header, netlist, fast)
-    text = run_ngspice(folder, "front_end_op", operating_point_deck(deck), log)
-    voltages = node_voltages(text)
-    nodeset = folder / "nodeset.inc"
-    nodeset.write_text("* nodeset from front_end_op.sp\n" + "\n".join(nodeset_lines(voltages, taps=True)) + "\n")
-    figures = parse_figures(run_ngspice(folder, "front_end", nodeset_deck(deck, nodeset), log),
-                            ["bw_hz", "zt_ohm", "noise_a"])
-    figures["idd_a"] = supply_current(text)
+    voltages, operating_point, output = solved_deck(folder, "front_end", transistor_deck(header, netlist, fast))
+    figures = parse_figures(output, ["bw_hz", "zt_ohm", "noise_a"])
+    figures["idd_a"] = supply_current(operating_point)
     return voltages, figures
 
 
