@@ -175,11 +175,13 @@ checks for the rest.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. The last clean-clone
-`bash .ci/run` (commit ef93a30, with an empty HOME) took 23 minutes on 8 cores
-(1384 s) and ended `SIGNOFF PASS` for both `signoff/ladlux.toml` and
+`bash .ci/run` (commit e3984e9, with an empty HOME) took 19 minutes on 8 cores
+(1154 s) and ended `SIGNOFF PASS` for both `signoff/ladlux.toml` and
 `signoff/rgc.toml`, which run side by side. The logic and flow benches run
 beside the analog ones; the model bench takes about a minute a corner, and
-the faults check took 146 s.
+the faults check took 129 s. Its row figures equal those of the run before
+it on commit ef93a30, whose figures the tables in this README and the
+datasheet were first written from.
 
 ## Layout of the repository
 
