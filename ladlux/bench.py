@@ -14,6 +14,7 @@ NOMINAL_FAST = 10e3
 TEST_FREQUENCY = 300e3
 TRIM_VDD = 3.3
 TRIM_TEMP = 27
+DRIFT_TEMPS = (-40, 85)
 
 
 def log(message):
@@ -146,21 +147,23 @@ def production_trim(front_end):
 
 
 def sweep_range(folder, body, dvdd, vdd, fast, kept):
-    """Every code of one range at the corner's supply; the sensitive range also
-    gives the kept code's relative change at both temperature ends."""
+    """Every code of one range at the corner's supply, and the kept code's
+    relative change from 27 C to -40 C and to 85 C at that supply."""
     name = "fast" if fast else "sensitive"
-    sweep, drift = [], {}
+    sweep = []
     with open_front_end(folder / name, body, dvdd, vdd, TRIM_TEMP, fast) as front_end:
         for code in range(CODES):
             front_end.set_code(code)
             sweep.append(front_end.transimpedance())
+            log(f"trim: {name} code {code} reads {sweep[-1]:.6g} Ohm at {vdd} V")
         log(f"trim: {name} range swept at {vdd} V")
-        if not fast:
-            front_end.set_code(kept)
-            for temp in (-40, 85):
-                front_end.set_conditions(vdd, temp)
-                drift[temp] = front_end.transimpedance() / sweep[kept] - 1
-    return sweep, drift
+        front_end.set_code(kept)
+        drift = []
+        for temp in DRIFT_TEMPS:
+            front_end.set_conditions(vdd, temp)
+            drift.append(front_end.transimpedance() / sweep[kept] - 1)
+            log(f"trim: {name} code {kept} moves {100 * drift[-1]:+.3f}% at {temp} C")
+    return sweep, tuple(drift)
 
 
 def trim_bench(folder, body, dvdd, vdd):
@@ -170,26 +173,37 @@ def trim_bench(folder, body, dvdd, vdd):
     # The two ranges have their own sessions, so they are swept side by side.
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(sweep_range, folder, body, dvdd, vdd, fast, kept) for fast in (False, True)]
-        (sensitive, drift), (fast, _) = [run.result() for run in runs]
-    return trim_figures(sensitive, fast, kept, drift[-40], drift[85])
+        (sensitive, drift_sensitive), (fast, drift_fast) = [run.result() for run in runs]
+    return trim_figures(sensitive, fast, kept, drift_sensitive, drift_fast)
 
 
-def trim_figures(sensitive, fast, kept, drift_cold, drift_hot):
+def trim_figures(sensitive, fast, kept, drift_sensitive, drift_fast):
     """Figures of a code sweep, in percent.
 
-    sensitive and fast hold the transimpedance of every code; drift_cold and
-    drift_hot are the relative changes of the kept code at the temperature ends.
+    sensitive and fast hold the transimpedance of every code at 27 C.
+    drift_sensitive and drift_fast hold the kept code's relative change from
+    27 C to -40 C and to 85 C in each range. The step is the largest relative
+    change between adjacent codes, |Z(c+1)/Z(c) - 1| over both ranges, so a
+    geometric law reads the same step at every corner, however far from
+    nominal the part trims. Figures given for both ranges are pairs, the
+    sensitive range first.
     """
     if len(sensitive) != CODES or len(fast) != CODES:
         raise ValueError(f"a sweep needs {CODES} codes in each range")
-    if not 0 <= kept < CODES:
+    if isinstance(kept, bool) or not isinstance(kept, int) or not 0 <= kept < CODES:
         raise ValueError(f"kept code {kept} is out of range")
-    values = list(sensitive) + list(fast) + [drift_cold, drift_hot]
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    drifts = (drift_sensitive, drift_fast)
+    if not all(isinstance(drift, (tuple, list)) and len(drift) == len(DRIFT_TEMPS) for drift in drifts):
+        raise ValueError("each range needs its drift at -40 C and at 85 C")
+    values = list(sensitive) + list(fast) + list(drift_sensitive) + list(drift_fast)
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
         raise ValueError("a sweep value is missing or not finite")
+    if min(values[:2 * CODES]) <= 0:
+        raise ValueError("a transimpedance is not positive")
     curves = ((sensitive, NOMINAL_SENSITIVE), (fast, NOMINAL_FAST))
-    steps = [abs(curve[code + 1] - curve[code]) / nominal
-             for curve, nominal in curves for code in range(CODES - 1)]
+    steps = [abs(curve[code + 1] / curve[code] - 1) for curve, _ in curves for code in range(CODES - 1)]
+
     # how far nominal lies inside the span of the codes, at its closer end
     span = min(min(curve[-1] / nominal - 1, 1 - curve[0] / nominal) for curve, nominal in curves)
     ratio = (fast[kept] / NOMINAL_FAST) / (sensitive[kept] / NOMINAL_SENSITIVE) - 1
@@ -199,8 +213,10 @@ def trim_figures(sensitive, fast, kept, drift_cold, drift_hot):
         "step_max_pct": 100 * max(steps),
         "untrimmed_sensitive_pct": 100 * (sensitive[RESET_CODE] / NOMINAL_SENSITIVE - 1),
         "untrimmed_fast_pct": 100 * (fast[RESET_CODE] / NOMINAL_FAST - 1),
-        "drift_cold_pct": 100 * drift_cold,
-        "drift_hot_pct": 100 * drift_hot,
+        "drift_cold_pct": 100 * drift_sensitive[0],
+        "drift_hot_pct": 100 * drift_sensitive[1],
+        "gain_drift_cold_pct": (100 * drift_sensitive[0], 100 * drift_fast[0]),
+        "gain_drift_hot_pct": (100 * drift_sensitive[1], 100 * drift_fast[1]),
         "span_margin_pct": 100 * span,
         "range_ratio_pct": 100 * abs(ratio),
     }
@@ -419,7 +435,8 @@ def main(argv):
     except (SimulationError, TrimError) as error:
         sys.exit(f"bench {argv[0]}: {error}")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for part in value if isinstance(value, tuple) else (value,):
+            print(f"{name} = {part:.6g}")
 
 
 if __name__ == "__main__":
