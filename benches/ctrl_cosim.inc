@@ -14,14 +14,14 @@ aiadc [%vd(CLK DVSS) %vd(RST_N DVSS) %vd(RANGE DVSS) %vd(TRIM0 DVSS) %vd(TRIM1 D
 * Run the compiled control logic
 acore [clk_d rst_n_d range_d trim0_d trim1_d trim2_d trim3_d trim4_d]
 + [tap0_d tap1_d tap2_d tap3_d tap4_d tap5_d tap6_d tap7_d tap8_d tap9_d tap10_d tap11_d
-+ tap12_d tap13_n tap14_d tap15_d tap16_d tap17_d tap18_d tap19_d tap20_d tap21_d tap22_d tap23_d
++ tap12_d tap13_d tap14_n tap15_d tap16_d tap17_d tap18_d tap19_d tap20_d tap21_d tap22_d tap23_d
 + tap24_d tap25_d tap26_d tap27_d tap28_d tap29_d tap30_d tap31_d sens_n fast_d pre_n of_d] ladlux_core
 * The path must stay lower case, because ngspice lowers the model line.
 .model ladlux_core d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/ladlux_ctrl_cosim.vvp"]
 
 * Restore the lines that the wrapper sends inverted
-ainv13 tap13_n tap13_d ladlux_inverter
+ainv14 tap14_n tap14_d ladlux_inverter
 ainvrs sens_n sens_d ladlux_inverter
 ainvpre pre_n pre_d ladlux_inverter
 .model ladlux_inverter d_inverter rise_delay=1e-10 fall_delay=1e-10

@@ -57,10 +57,10 @@ alter iout acmag=0
 alter vyp acmag=0.5
 alter vyn acmag=-0.5
 let dv = @vdvdd[dc]
-alter v.xamp.xlines.xctl.vct13 dc=0
-alter v.xamp.xlines.xctl.vct14 dc=$&dv
+alter v.xamp.xlines.xctl.vct14 dc=0
+alter v.xamp.xlines.xctl.vct15 dc=$&dv
 ac lin 1 1k 1k
-let gf14 = real(i(vysp)/v(a_p))
-echo "gf14_s = $&gf14"
+let gf15 = real(i(vysp)/v(a_p))
+echo "gf15_s = $&gf15"
 .endc
 .end

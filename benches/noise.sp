@@ -3,7 +3,7 @@ Ladlux input noise, sensitive range, no ambient light
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/static_ctrl.inc
 .include $ROOT/benches/frontend_static.inc
-.param code=13 fast=0 preset=0 iamb=0
+.param code=14 fast=0 preset=0 iamb=0
 
 * supplies and reference
 vavdd avdd_src 0 {vdd}

@@ -24,10 +24,10 @@ vrst rst_src 0 pwl(0 0 30u 0 30.002u {dvdd})
 rrst rst_src rst_n 100
 vrange range_src 0 pwl(0 0 45u 0 45.002u {dvdd})
 rrange range_src range 100
-* The trim pins hold the reset code, 13.
+* The trim pins hold the reset code, 14.
 vtrim1 trim_one 0 {dvdd}
-rtrim0 trim_one trim0 100
-rtrim1 0 trim1 100
+rtrim0 0 trim0 100
+rtrim1 trim_one trim1 100
 rtrim2 trim_one trim2 100
 rtrim3 trim_one trim3 100
 rtrim4 0 trim4 100

@@ -2,7 +2,7 @@ Ladlux loop stability by double injection
 .include $ROOT/benches/core_probed.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/static_ctrl.inc
-.param code=13 fast=0 preset=0 iamb=0
+.param code=14 fast=0 preset=0 iamb=0
 .param tia_vp=0 tia_vn=0 tia_ip=0 tia_in=0 rej_v=0 rej_i=0
 .param cmfb_v=0 cmfb_i=0 servo_v=0 servo_i=0 rgc_vp=0 rgc_vn=0 rgc_ip=0 rgc_in=0
 

@@ -23,8 +23,8 @@ rrst rst_src rst_n 100
 vrange range_src 0 pwl(0 0 1u 0 11u {dvdd*fast})
 rrange range_src range 100
 vtrim1 trim_one 0 pwl(0 0 1u 0 11u {dvdd})
-rtrim0 trim_one trim0 100
-rtrim1 0 trim1 100
+rtrim0 0 trim0 100
+rtrim1 trim_one trim1 100
 rtrim2 trim_one trim2 100
 rtrim3 trim_one trim3 100
 rtrim4 0 trim4 100

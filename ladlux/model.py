@@ -48,7 +48,7 @@ meas ac g_ref find gd at=300k
 meas ac zt_ref find ztr at=300k
 let gl = gd - g_ref + 3
 """
-FIXTURE_PARAMS = ".param code=13 fast=0"
+FIXTURE_PARAMS = f".param code={RESET_CODE} fast=0"
 
 
 def transistor_deck(header, netlist, fast):
@@ -123,7 +123,7 @@ def operating_point_include(voltages, fast):
 
 BLOCK_FIGURES = {
     "model_rgc": ["rin_ohm", "rej_gain_s"],
-    "model_tia": ["a0", "gbw_hz", "fu_hz", "gf_s", "abuf", "rout_ohm", "gf14_s"],
+    "model_tia": ["a0", "gbw_hz", "fu_hz", "gf_s", "abuf", "rout_ohm", "gf15_s"],
     "model_erramp": ["gm_err_s", "cint_f"],
     "model_loop": ["loop_zt_ohm"],
     "model_outbuf": ["vout_low", "vout_high"],
@@ -309,7 +309,7 @@ def model_parameters(transistor, rgc, amplifier, erramp, follower_swing, curves)
             f"fn_{short}": fn,
             f"zeta_{short}": zeta,
             f"rf_{short}": rf,
-            f"step_{short}": 1 / block["gf14_s"] - rf,
+            f"step_{short}": 1 / block["gf15_s"] - rf,
             f"gm_{short}": erramp[name]["gm_err_s"],
             f"noise_{short}": transistor[name][1]["noise_a"],
         })

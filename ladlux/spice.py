@@ -7,6 +7,8 @@ import subprocess
 import threading
 from pathlib import Path
 
+from .trim import RESET_CODE
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NODE = re.compile(r"^\s*([^\s=]+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -52,7 +54,7 @@ def fixture(header, netlist):
 .include {ROOT}/benches/fixture.inc
 .include {ROOT}/benches/static_ctrl.inc
 .include {ROOT}/benches/frontend_static.inc
-.param code=13 fast=0 preset=0 iamb=0
+.param code={RESET_CODE} fast=0 preset=0 iamb=0
 
 * supplies and reference
 vavdd avdd_src 0 {{vdd}}

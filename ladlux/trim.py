@@ -3,14 +3,14 @@ import math
 from dataclasses import dataclass
 
 CODES = 32
-RESET_CODE = 13
+RESET_CODE = 14
 NOMINAL_SENSITIVE = 100e3
 GUARD_PCT = 1.5
 PLAUSIBLE = (0.6, 1.4)
 REPEATS = 2
 REPEAT_TOLERANCE = 1e-3
-# the trim table: each code adds about 1.12% of nominal
-STEP = 0.0112
+# the trim table: each code multiplies the transimpedance by 1 + STEP
+STEP = 0.0135
 
 
 class TrimError(Exception):
@@ -61,7 +61,7 @@ def trim(measure, nominal=NOMINAL_SENSITIVE, start=RESET_CODE, log=print):
         return error
 
     error = error_at(start)
-    predicted = min(CODES - 1, max(0, start - round(error / STEP)))
+    predicted = min(CODES - 1, max(0, start - round(math.log1p(error) / math.log1p(STEP))))
     code = predicted
     if predicted != start:
         log(f"trim: the trim table predicts code {predicted}")

@@ -10,7 +10,7 @@ module ladlux(AVDD, AVSS, IN_P, IN_N, OUT_P, OUT_N, IREF, RANGE);
   electrical rgc1, rgc2, sens1, sens2, fast1, fast2, follower, vc;
 
   // trim code and range threshold
-  (* type="instance" *) parameter integer code = 13 from [0:31];
+  (* type="instance" *) parameter integer code = 14 from [0:31];
   parameter real range_threshold = 0.6;
 
   // inputs: RGC input resistance, bias level and pads
@@ -24,7 +24,7 @@ module ladlux(AVDD, AVSS, IN_P, IN_N, OUT_P, OUT_N, IREF, RANGE);
   parameter real fp = 45e6 from (0:inf);
   parameter real qp = 0.8 from (0:inf);
 
-  // closed-loop transimpedance at code 13 and the trim law, per range
+  // closed-loop transimpedance at code 14 and the trim law, per range
   parameter real zt_sens = 1e5 from (0:inf);
   parameter real fn_sens = 15e6 from (0:inf);
   parameter real zeta_sens = 0.7 from (0:inf);
@@ -83,8 +83,9 @@ module ladlux(AVDD, AVSS, IN_P, IN_N, OUT_P, OUT_N, IREF, RANGE);
     I(rgc2) <+ ddt(V(rgc2)) / wpp + V(rgc1) + V(rgc2) / qp - SCALE * irgc;
     iy = h0 * (V(rgc1) + V(rgc2) * wpp / wz) / SCALE;
 
-    // sensitive range: Zt (1 + 2 zeta s / wn + s^2 / wn^2) = zt Rf / Rf13, wn^2 in proportion to 1 / Rf
-    scale = (rf_sens + (code - 13) * step_sens) / rf_sens;
+    // sensitive range: Zt (1 + 2 zeta s / wn + s^2 / wn^2) = zt Rf / Rf14, wn^2 in proportion to 1 / Rf
+    // Each code multiplies Rf by the ratio of code 15 to code 14.
+    scale = pow((rf_sens + step_sens) / rf_sens, code - 14);
     zt = zt_sens * scale;
     wn = `M_TWO_PI * fn_sens / sqrt(scale);
     I(sens1) <+ ddt(V(sens1)) / wn - V(sens2);
@@ -92,7 +93,7 @@ module ladlux(AVDD, AVSS, IN_P, IN_N, OUT_P, OUT_N, IREF, RANGE);
     vsens = -zt * V(sens1) / SCALE;
 
     // fast range, the same equations
-    scale = (rf_fast + (code - 13) * step_fast) / rf_fast;
+    scale = pow((rf_fast + step_fast) / rf_fast, code - 14);
     zt = zt_fast * scale;
     wn = `M_TWO_PI * fn_fast / sqrt(scale);
     I(fast1) <+ ddt(V(fast1)) / wn - V(fast2);

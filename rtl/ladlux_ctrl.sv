@@ -13,7 +13,7 @@ module ladlux_ctrl (
   output logic        ota_fast
 );
 
-  localparam logic [4:0] RESET_CODE = 5'd13;
+  localparam logic [4:0] RESET_CODE = 5'd14;
 
   logic [2:0] start_chain;
   logic       core_rst_n;

@@ -4,7 +4,7 @@
 // The ports are ascending, so element i of each SPICE vector is bit i here.
 // The outputs are split in two because the ivlng shim passes at most 32 bits
 // per port. d_cosim joins them into one output vector of 36 lines.
-// Lines whose reset level is 1 (tap 13, range_sens, preset) leave inverted and
+// Lines whose reset level is 1 (tap 14, range_sens, preset) leave inverted and
 // are inverted back in the bench. d_cosim reads every output as 0 at the
 // operating point, so the analog circuit then sees the reset state.
 module ladlux_ctrl_cosim (
@@ -30,7 +30,7 @@ module ladlux_ctrl_cosim (
 
   // Map tap[i] to SPICE line i
   for (genvar i = 0; i < 32; i++) begin : map
-    if (i == 13) begin : inverted
+    if (i == 14) begin : inverted
       assign tap_out[i] = ~tap[i];
     end else begin : direct
       assign tap_out[i] = tap[i];

@@ -10,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.ticker import FormatStrFormatter
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ladlux.trim import RESET_CODE  # noqa: E402
+
 NOMINAL = {"sensitive": 100e3, "fast": 10e3}
 RANGES = ("sensitive", "fast")
 NOISE_TEMPS = ("27.0", "85.0")
@@ -65,7 +68,7 @@ def plot_response(runs, png):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|Zt| (dB Ohm)")
     axis.set_ylim(bottom=40)
-    finish(fig, axis, "curve_response bench, tt, rgc extracted, reset code 13, 2 pF photodiode", png)
+    finish(fig, axis, f"curve_response bench, tt, rgc extracted, reset code {RESET_CODE}, 2 pF photodiode", png)
 
 
 def plot_noise(runs, png):
@@ -82,7 +85,7 @@ def plot_noise(runs, png):
     axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
     axis.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
     axis.tick_params(axis="y", which="minor", labelsize=7)
-    finish(fig, axis, "curve_noise bench, tt at 27 and 85 C, rgc extracted, reset code 13", png)
+    finish(fig, axis, f"curve_noise bench, tt at 27 and 85 C, rgc extracted, reset code {RESET_CODE}", png)
 
 
 def plot_trim(runs, png):
@@ -98,8 +101,8 @@ def plot_trim(runs, png):
         axis.plot(data[:, 0], relative, marker=marker, markersize=4,
                   label=f"{name} range, nominal {NOMINAL[name] / 1e3:g} kOhm")
     axis.axhline(0, color="gray", linewidth=0.8)
-    axis.axvline(13, color="gray", linewidth=0.8, linestyle=":")
-    axis.set_xlabel("trim code (reset code 13 dotted)")
+    axis.axvline(RESET_CODE, color="gray", linewidth=0.8, linestyle=":")
+    axis.set_xlabel(f"trim code (reset code {RESET_CODE} dotted)")
     axis.set_ylabel("Zt at 300 kHz over nominal (%)")
     finish(fig, axis, "curve_trim bench, tt, rgc extracted, codes 0 to 31", png)
 
@@ -114,7 +117,7 @@ def plot_supply(runs, png):
         axis.semilogx(data[:, 0], data[:, 1], label=f"{name} range")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("AVDD to OUT_P - OUT_N rejection (dB)")
-    finish(fig, axis, "curve_supply bench, tt without mismatch, rgc extracted, reset code 13", png)
+    finish(fig, axis, f"curve_supply bench, tt without mismatch, rgc extracted, reset code {RESET_CODE}", png)
 
 
 PLOTS = (("response.png", plot_response), ("noise_density.png", plot_noise),

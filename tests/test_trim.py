@@ -3,14 +3,24 @@ import math
 
 import pytest
 
-from ladlux.trim import NOMINAL_SENSITIVE, TrimError, trim
+from ladlux.trim import CODES, NOMINAL_SENSITIVE, RESET_CODE, STEP, TrimError, trim
 
 NOMINAL = NOMINAL_SENSITIVE
 
 
-def linear_part(scale, base=0.854, step=0.0112):
-    """A part whose transimpedance rises linearly with the code."""
-    return lambda code: NOMINAL * scale * (base + step * code)
+def geometric_part(centre, ratio=1 + STEP):
+    """A part whose transimpedance is multiplied by ratio at each code and reads nominal at code centre."""
+    return lambda code: NOMINAL * ratio ** (code - centre)
+
+
+def recording(measure):
+    """measure, and the list of codes that it has read."""
+    codes = []
+
+    def read(code):
+        codes.append(code)
+        return measure(code)
+    return read, codes
 
 
 def table_part(errors_pct, default_step_pct=1.0):
@@ -30,16 +40,36 @@ def quiet(message):
 
 
 def test_known_code_is_found():
-    # the law puts nominal exactly at code 20
-    measure = linear_part(1 / (0.854 + 0.0112 * 20))
-    result = trim(measure, log=quiet)
+    print("trim: nominal exactly at code 20")
+    result = trim(geometric_part(20), log=quiet)
     assert result.code == 20
     assert abs(result.error_pct) < 1e-9
 
 
 def test_known_code_below_reset_code():
-    measure = linear_part(1 / (0.854 + 0.0112 * 4))
-    assert trim(measure, log=quiet).code == 4
+    print("trim: nominal exactly at code 4")
+    assert trim(geometric_part(4), log=quiet).code == 4
+
+
+def test_table_follows_the_geometric_law():
+    print("trim: the table predicts a far code at once")
+    # From the reset code the error is -17.5%, which a linear table of the same
+    # step would put at code 27; the geometric table predicts code 28.
+    measure, codes = recording(geometric_part(28.3))
+    result = trim(measure, log=quiet)
+    assert result.code == 28
+    assert sorted(set(codes)) == [RESET_CODE, 28, 29]
+    measure, codes = recording(geometric_part(2.3))
+    assert trim(measure, log=quiet).code == 2
+    assert sorted(set(codes)) == [2, 3, RESET_CODE]
+
+
+def test_reset_code_is_where_the_search_starts():
+    print("trim: the first reading is at the reset code")
+    measure, codes = recording(geometric_part(RESET_CODE + 0.2))
+    assert trim(measure, log=quiet).code == RESET_CODE
+    assert codes[0] == RESET_CODE
+    assert 0 < RESET_CODE < CODES - 1
 
 
 def test_closer_code_kept_when_lower_code_is_closer():
@@ -69,25 +99,30 @@ def test_unreadable_measurement_fails():
 
 
 def test_unreadable_measurement_during_search_fails():
-    good = linear_part(1 / (0.854 + 0.0112 * 20))
-    # the table predicts code 19 from code 13, and the search then reads 20
-    for broken in (19, 20):
+    print("trim: a bad reading after the first one")
+    good = geometric_part(20.4)
+    # the table predicts code 20 from the reset code, and the search then reads 21
+    for broken in (20, 21):
         with pytest.raises(TrimError):
             trim(lambda code: math.inf if code == broken else good(code), log=quiet)
 
 
 def test_search_recovers_from_a_short_prediction():
-    # steps of 0.6% per code: the table's 1.12% predicts too few codes
-    measure = linear_part(1 / (0.9 + 0.006 * 25), base=0.9, step=0.006)
+    print("trim: a part whose step is smaller than the table's")
+    # steps of 0.6% per code: the table predicts too few codes
+    measure, codes = recording(geometric_part(25, ratio=1.006))
     assert trim(measure, log=quiet).code == 25
+    assert min(codes[1:]) < 25
 
 
 def test_search_recovers_from_an_overshooting_prediction():
+    print("trim: a part whose step is larger than the table's")
     # steps of 2.2% per code: the table predicts past the target
-    measure = linear_part(1 / (0.6 + 0.022 * 17), base=0.6, step=0.022)
+    measure, codes = recording(geometric_part(17, ratio=1.022))
     result = trim(measure, log=quiet)
     assert result.code == 17
     assert abs(result.error_pct) < 1e-9
+    assert max(codes) > 17
 
 
 def test_implausible_reading_fails():
@@ -136,7 +171,7 @@ def test_kept_error_above_guard_fails():
 
 
 def test_swapped_law_fails():
-    # transimpedance falling with the code: the search moves away from nominal
-    measure = lambda code: NOMINAL * (1.2 - 0.0112 * code)
+    print("trim: a law that falls with the code")
+    # the search moves away from nominal
     with pytest.raises(TrimError):
-        trim(measure, log=quiet)
+        trim(geometric_part(RESET_CODE + 5, ratio=1 / (1 + STEP)), log=quiet)

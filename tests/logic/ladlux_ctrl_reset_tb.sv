@@ -5,7 +5,7 @@ module ladlux_ctrl_reset_tb;
 
   localparam int HALF_PERIOD_NS = 10;
   localparam int CHECK_CYCLES = 40;
-  localparam logic [4:0] RESET_CODE = 5'd13;
+  localparam logic [4:0] RESET_CODE = 5'd14;
 
   logic        clk = 1'b0;
   logic        clock_on = 1'b0;
@@ -60,7 +60,7 @@ module ladlux_ctrl_reset_tb;
   // Reset state, compared with ===
   task automatic check_reset_state(input string when);
     if (tap !== 32'd1 << RESET_CODE)
-      fail({"tap 13 alone ", when}, "tap 13", tap);
+      fail({"tap 14 alone ", when}, "tap 14", tap);
     if (range_sens !== 1'b1 || range_fast !== 1'b0)
       fail({"sensitive range ", when}, "10", {range_sens, range_fast});
     if (ota_fast !== 1'b0)

@@ -7,7 +7,7 @@ module ladlux_ctrl_tb;
   localparam int SEED = 1729;
   localparam int HALF_PERIOD_NS = 10;
   localparam int DRIVE_NS = 2;
-  localparam logic [4:0] RESET_CODE = 5'd13;
+  localparam logic [4:0] RESET_CODE = 5'd14;
 
   // The logic leaves reset at the third edge after release, and the preset
   // falls at the fourth.
