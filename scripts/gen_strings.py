@@ -72,8 +72,8 @@ def string(block, rf, rsw, fix_sil_w, fix_hi_w, seg_sil_w, seg_hi_w, pw, png, nw
         f"{RESET_CODE} segments {fmt(sum(segments[:RESET_CODE]) / 1e3)}k, 2 x {fmt(rsw)} switch = {fmt(rf / 1e3)}k.")
     add(f"* Shares at code {RESET_CODE}: rsil {pct(reset_sil / rf)}, rhigh {pct(reset_hi / rf)}, "
         f"switches {pct(2 * rsw / rf)}. The switches measured +1300 to +1700 ppm/K")
-    add("* (string sizing run, tt, ss and ff, 3.0 to 3.6 V, -40 to 85 C) and the rest of the loop about")
-    add(f"* -25 ppm/K, and the fixed part, {pct(FIXED_RSIL)} rsil, cancels them.")
+    add("* (scripts/string_sizing.py, tt, ss and ff, 3.0 to 3.6 V, -40 to 85 C) and the rest of the loop")
+    add(f"* about -25 ppm/K (trim bench against that run), and the fixed part, {pct(FIXED_RSIL)} rsil, cancels them.")
     for line in MEASURED:
         add("* " + line)
     for side in ("P", "N"):
@@ -114,7 +114,7 @@ def string(block, rf, rsw, fix_sil_w, fix_hi_w, seg_sil_w, seg_hi_w, pw, png, nw
 
 
 # string values: Rf per side at the reset code at typical, both switches included, and the
-# on-resistance of one switch at typical and 3.3 V (string sizing run)
+# on-resistance of one switch at typical and 3.3 V (scripts/string_sizing.py)
 # The sensitive NMOS is 0.3 um, the narrowest sg13_hv device the kit draws, and both
 # NMOS are 0.6 um long. The fast string is the sensitive one at a tenth of the
 # resistance: its switches and its segments are ten times as wide, so one code

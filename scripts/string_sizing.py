@@ -80,9 +80,9 @@ while k < {CODES}
   reset
   ac lin 1 1k 1k
   let zs = -real(1/i(vys))
-  let ws = -real((v(y_s)-v(xs.yp)+v(xs.tp$&k)-v(a_s))/i(vys))
+  let ws = real((v(y_s)-v(xs.yp)+v(xs.tp$&k)-v(a_s))/i(vys))
   let zf = -real(1/i(vyf))
-  let wf = -real((v(y_f)-v(xf.yp)+v(xf.tp$&k)-v(a_f))/i(vyf))
+  let wf = real((v(y_f)-v(xf.yp)+v(xf.tp$&k)-v(a_f))/i(vyf))
   echo "code $&k $&zs $&ws $&zf $&wf"
   destroy all
   let k = k + 1
