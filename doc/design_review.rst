@@ -6,8 +6,10 @@ specification and the plan. Each finding below holds a failing case worked
 through the plan by hand, the fix that went into the design, and the run or
 test that covers it. A second reading of the revised plan added the cases
 SR1 to SR3, and a review of the first whole-circuit landing, made from its
-netlists, benches and short runs beside them, added DR11 to DR19. No limit
-was eased for any of them.
+netlists, benches and short runs beside them, added DR11 to DR19. The plan
+for the flat gain and the flat response, read with the built netlists and
+the kit's resistor models, added DR20, DR21 and DR24. No limit was eased
+for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +194,24 @@ was eased for any of them.
        1.0% (slow_cold) to 14.5% (tt) inside the span of the codes (trim
        bench, schematic).
      - tests/test_trim.py, trim_span
+   * - DR20
+     - A string re-mixed for a switch coefficient of +4000 ppm/K would
+       leave only +1300 ppm/K to cancel, as the landed drift figures show,
+       and its 27% rsil and 60% rhigh would read about +3.1% at -40 C.
+     - high
+     - The switches were measured in sizing runs (+1300 to +1700 ppm/K at
+       tt, ss and ff, 3.0 to 3.6 V), and the strings are 34% rsil, 53% rhigh
+       and 13% switches at the reset code. The trimmed gain moves by -0.84%
+       to +1.41% (trim bench, three corners, rgc extracted).
+     - gain_drift_cold, gain_drift_hot
+   * - DR21
+     - The new mix spreads about +/-19% over the resistor corners. A linear
+       string of 31 steps under 1.5% spans at most 1.465, and a part at wcs
+       that trims near code 0 would see steps of about 1.75% of its string.
+     - high
+     - Geometric taps of 1.35% a code (1.0135^31 = 1.52), every segment of
+       the zero-coefficient mix, and the reset code moved to 14. The step
+       is read as the relative change between adjacent codes, 1.349% to
+       1.359%, and nominal lies at least 1.50% inside the span (trim bench,
+       three corners, rgc extracted).
+     - trim_step, trim_span, trim_sensitive, trim_fast

@@ -113,6 +113,33 @@ Title line read as a device
    A netlist whose first line was not a comment lost that line to .include
    parsing. Fix: every netlist begins with a comment title.
 
+Trimmed transimpedance following temperature
+   The trimmed sensitive transimpedance moved by -13.8% at -40 C and by
+   +12.1% at 85 C (trim bench, fast_hot, rgc extracted), and the fast range
+   by as much. Cause: each string was 67% rsil (+3100 ppm/K) and only 20%
+   rhigh (-2300 ppm/K), and its tap and range switches add +1300 to
+   +1700 ppm/K (scripts/string_sizing.py at tt, ss and ff, 3.0 to 3.6 V).
+   Fix: 34% rsil, 53% rhigh and 13% switches at the reset code, with every
+   segment in the mix whose coefficients cancel (43% rsil), so the
+   coefficient does not change with the code. The kept code now moves by
+   -0.84% to +1.41% in both ranges (trim bench, three corners, 3.0 and
+   3.6 V, rgc extracted).
+
+Trim step read against nominal
+   With the taps on a geometric law of 1.35% a code, the step measured
+   against nominal read 1.99% at slow_cold and 1.67% at tt, although
+   adjacent codes differ by 1.35% everywhere (trim bench, rgc extracted).
+   Cause: a part at the wcs corner trims near code 0, far below nominal, and
+   its top codes lie far above it. Fix: the trim bench takes the step as
+   the largest relative change between adjacent codes, |Z(c+1)/Z(c) - 1|.
+   On the earlier linear strings that figure read 1.28% to 1.35%.
+
+rhigh segment under the kit's minimum length
+   By hand, the rhigh part of the first segment, 4 um wide, came to 0.82 um
+   long, under the 0.96 um that the kit draws. Fix: the rhigh parts of the
+   segments are 5 um wide in the sensitive string and 50 um in the fast
+   one, for at least 1.055 um.
+
 Drawn core
 ----------
 
