@@ -17,8 +17,11 @@ rref avdd iref 100meg
 * 10 MHz clock runs in two bursts, around each of them; the two pulse sources in
 * series never overlap, so together they are one clock that stops in between.
 * Reset is asynchronous, so the clock is only needed once it ends.
-vclk1 clk_src clk_mid pulse(0 {dvdd} 29.05u 2n 2n 48n 100n 40)
-vclk2 clk_mid 0 pulse(0 {dvdd} 44.05u 2n 2n 48n 100n 30)
+* Every clock edge cuts the time step, so each burst is only a few edges longer
+* than the logic needs: the preset ends on the 6th of the first 10 edges, and
+* the range change ends on the 9th of the second 12.
+vclk1 clk_src clk_mid pulse(0 {dvdd} 29.85u 2n 2n 48n 100n 10)
+vclk2 clk_mid 0 pulse(0 {dvdd} 44.85u 2n 2n 48n 100n 12)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 30u 0 30.002u {dvdd})
 rrst rst_src rst_n 100
@@ -39,11 +42,15 @@ xpd in_p in_n pd_k pd_a photodiode
 ipd pd_k pd_a pwl(0 0 40u 0 40.002u 1u 40.402u 1u 40.404u 0 55u 0 55.002u 10u 55.402u 10u 55.404u 0)
 cload out_p out_n 0.5p
 
+* time points at the edges of the measurement windows
+* The step grows to 500 ns where nothing moves, and a window with no time point fails its measure.
+vmark mark 0 pwl(0 0 39.7u 0 39.99u 0 40.25u 0 40.39u 0 54.7u 0 54.99u 0 55.25u 0 55.39u 0)
+
 .control
 set num_threads=1
 save v(out_p) v(out_n)
-* 10 ns print step; the time step may grow to 50 ns where nothing moves.
-tran 10n 56u 0 50n
+* 10 ns print step; the time step may grow to 500 ns where nothing moves.
+tran 10n 56u 0 500n
 let vdiff = v(out_p)-v(out_n)
 
 * pulse heights against the level just before each pulse

@@ -15,8 +15,10 @@ rref avdd iref 100meg
 
 * control inputs
 * Reset ends at 30 us. Reset is asynchronous, so a 2 MHz clock runs only from
-* 29 us to 49 us and then stops, once the state has settled.
-vclk clk_src 0 pulse(0 {dvdd} 29.05u 2n 2n 248n 500n 40)
+* 29.5 us to 36 us and then stops, once the state has settled. Every clock edge
+* cuts the time step, so the burst is only a few edges longer than the logic
+* needs: the range change of the fast cases ends on the 10th of 14 edges.
+vclk clk_src 0 pulse(0 {dvdd} 29.55u 2n 2n 248n 500n 14)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 30u 0 30.002u {dvdd})
 rrst rst_src rst_n 100
@@ -40,7 +42,8 @@ set num_threads=1
 save v(out_p) v(out_n)
 let record = 1.5e-3
 let ramp = 1e-6
-tran 2u 1.5m uic
+* The step may grow to 5 us where nothing moves, so the settling time is read to within 5 us.
+tran 2u 1.5m 0 5u uic
 let vdiff = v(out_p)-v(out_n)
 let vabs = abs(vdiff)
 let vcm = (v(out_p)+v(out_n))/2
