@@ -48,6 +48,8 @@ vmark mark 0 pwl(0 0 39.7u 0 39.99u 0 40.25u 0 40.39u 0 54.7u 0 54.99u 0 55.25u 
 
 .control
 set num_threads=1
+* KLU factors this matrix in about half the time of the default solver.
+option klu
 save v(out_p) v(out_n)
 * 10 ns print step; the time step may grow to 500 ns where nothing moves.
 tran 10n 56u 0 500n
