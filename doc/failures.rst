@@ -351,6 +351,28 @@ Time step held down by the logic
    change, where the erramp's dump node is kicked above AVDD, so both logic
    benches keep trtol at 1.
 
+Clock bursts holding the logic benches' step down
+   The pulse bench still took about 3,350 time points at every corner, about
+   1,900 of them inside its 70 clock cycles, and each start-up power-up took
+   2,700 to 4,000, of which 1,200 to 1,850 came from its 40-cycle burst
+   (pulse and startup benches, every corner). Cause: every clock edge is a
+   breakpoint after which ngspice cuts the step, and the bursts ran for many
+   edges after the logic had settled. Fix: bursts of 10 and 12 edges in the
+   pulse bench and 14 in the start-up bench, a largest step of 500 ns in the
+   pulse bench with a marker source that puts time points on the edges of
+   its measurement windows (a window without a time point fails its
+   measure), 5 us in the start-up bench, and KLU in both. The pulse runs
+   fell from about 56 s to 27 s and the start-up runs by a third of their
+   CPU time, with every figure within 0.4% of its margin.
+
+Settling time moved by trtol
+   With ngspice's default trtol of 7 in the start-up bench, the sensitive
+   range at fast_hot, -40 C and no ambient undershot to -21.7 mV near 85 us
+   against -19.3 mV at trtol 1, so the settling time read 86.9 us against
+   67.0 us. Cause: the looser step control is too coarse for that slow tail,
+   which runs within about 1 mV of the 20 mV band. Fix: both logic benches
+   keep trtol at 1.
+
 Behavioural model
 -----------------
 
