@@ -66,7 +66,7 @@ Pins
    * - TRIM[4:0]
      - input
      - DVDD logic
-     - trim code, code 13 while in reset
+     - trim code, code 14 while in reset
 
 Electrical characteristics
 --------------------------
@@ -287,7 +287,7 @@ Typical curves
 
 Each curve is plotted by ``make curves`` (or ``make model-report`` for the
 eye) from the simulation that its title names, at tt with the input core
-extracted and the reset code 13 unless stated.
+extracted and the reset code 14 unless stated.
 
 .. figure:: response.png
 
@@ -334,7 +334,9 @@ Trim procedure
 
 The transimpedance is trimmed once in production, in the sensitive range,
 at 27 C and 3.3 V. You apply a 300 kHz test current across the inputs and
-read the differential output, starting at code 13. Repeat each reading, and
+read the differential output, starting at code 14. Each code multiplies the
+transimpedance by about 1.0135, so the first reading predicts the code.
+Repeat each reading, and
 reject the part when a reading is not finite or lies outside 60 to 140% of
 nominal. Step the code until the error changes sign and keep the closer of
 the two codes on either side. An end code (0 or 31) is kept only when the
@@ -356,7 +358,7 @@ of CLK.
    * - Event
      - Response
    * - RST_N low (asynchronous)
-     - The sensitive range, code 13 and the integrator preset at once.
+     - The sensitive range, code 14 and the integrator preset at once.
    * - RST_N released
      - The control leaves reset after the second edge. The preset is
        released at the fourth edge.
@@ -388,7 +390,7 @@ as a device whose name starts with N:
    pre_osdi build/model/ladlux.osdi
    .endc
    .include parameters.inc
-   nfe avdd 0 in_p in_n out_p out_n iref range ladlux_fit code=13
+   nfe avdd 0 in_p in_n out_p out_n iref range ladlux_fit code=14
 
 Its pins are those of the analog core (AVDD, AVSS, IN_P, IN_N, OUT_P,
 OUT_N, IREF) and a RANGE input that selects the fast range above 0.6 V.

@@ -45,7 +45,8 @@ for any of them.
      - rhigh trim segments moved the step with the corner they correct: a
        1.56% step at wcs and a 5.1% residual at bcs.
      - high
-     - Composite strings with rsil segments, nominal at code 13.
+     - Composite strings with rsil segments, nominal at code 13. The
+       geometric strings of DR21 later replaced them.
      - trim_step, trim_sensitive, trim_fast
    * - DR5
      - A series chain of shorting switches put up to six T-gates in the fast
