@@ -134,6 +134,23 @@ Trim step read against nominal
    the largest relative change between adjacent codes, |Z(c+1)/Z(c) - 1|.
    On the earlier linear strings that figure read 1.28% to 1.35%.
 
+Fast-range peaking at high codes
+   On the re-mixed strings the fast range peaked by 3.50 dB at fast_hot and
+   85 C and by 2.79 dB at -40 C, at the kept code 30 (ac bench, rgc
+   extracted). Cause: the RGC's current gain rises by 2.5 to 3.6 dB near 30
+   to 40 MHz, and at high codes about 30 tap nodes, with their switch
+   junctions and wide rhigh segments, sit in the middle of Rf, where the
+   loop no longer rolls that rise off. The peak follows the code rather than
+   the MOS corner: 3.48 dB for ss with bcs resistors at code 30 against
+   0.13 dB for ff with wcs resistors at code 1 (short AC deck). A capacitor
+   across the whole fast Rf (0.29 pF) left 2.78 dB and cost the slow
+   corner 4 MHz first. Fix: 2.9 pF from A to the string's first tap on each
+   side, which bypasses only the segments and the tap switch, so its pole
+   falls near 30 MHz at code 30 and above 100 MHz at code 1, and the Miller
+   zero resistor raised from 3.2 to 4.0 kOhm to give the slow corner back
+   its bandwidth. The fast range now peaks by at most 0.64 dB with at least
+   40.85 MHz (ac bench, three corners, rgc extracted).
+
 rhigh segment under the kit's minimum length
    By hand, the rhigh part of the first segment, 4 um wide, came to 0.82 um
    long, under the 0.96 um that the kit draws. Fix: the rhigh parts of the
