@@ -390,6 +390,14 @@ Settling time moved by trtol
    which runs within about 1 mV of the 20 mV band. Fix: both logic benches
    keep trtol at 1.
 
+Peaking read below zero
+   The ac bench took its 300 kHz reference by an interpolated measure and
+   the peak as the sweep's largest value less that reference, so a flat
+   response could read about -2e-7 dB. A row with a lone maximum fails on a
+   negative figure. Fix: the sweep starts at 300 kHz and its first point is
+   the reference, so a flat response reads exactly zero (ac bench,
+   slow_cold).
+
 Behavioural model
 -----------------
 

@@ -73,10 +73,14 @@ class FrontEnd:
         return figures["zt"]
 
     def bandwidth_mhz(self):
-        """The -3 dB bandwidth in MHz and the peaking in dB, both against the test frequency."""
+        """The -3 dB bandwidth in MHz and the peaking in dB, both against the test frequency.
+
+        The sweep starts at the test frequency, so its first point is the
+        reference, and the peak can never read below zero by interpolation.
+        """
         figures = self.analyse(f"ac dec 40 {TEST_FREQUENCY:g} 2g\n"
                                "let gd = db(v(out_p)-v(out_n))\n"
-                               f"meas ac g_ref find gd at={TEST_FREQUENCY:g}\n"
+                               "let g_ref = gd[0]\n"
                                "let gl = gd - g_ref + 3\n"
                                "meas ac f_3db when gl=0 fall=1\n"
                                "let bw = f_3db/1e6\n"

@@ -59,7 +59,7 @@ def string(block, rf, rsw, fix_sil_w, fix_hi_w, seg_sil_w, seg_hi_w, pw, png, nw
            bypass=None):
     range_b = range_pin + "B"
     taps = " ".join(f"T{k}" for k in range(CODES)) + " " + " ".join(f"TB{k}" for k in range(CODES))
-    title = "* Ladlux sensitive feedback string" if cf else "* Ladlux fast feedback string"
+    title = "* Ladlux sensitive feedback string" if block == "fb_sens" else "* Ladlux fast feedback string"
     # every code multiplies the string, both switches included, by 1 + STEP
     base = rf / (1 + STEP) ** RESET_CODE
     segments = [base * (1 + STEP) ** (k - 1) * STEP for k in range(1, CODES)]
