@@ -26,11 +26,16 @@ save v(out_p) v(out_n)
 * the DVDD level for the control lines
 let dv = @vdvdd[dc]
 
+* The rejection loop's peak is read from the bottom of each sweep up to the 1 MHz
+* reference, over the reference.
 * sensitive range, 0 ambient, as the netlist sets it
 ac dec 20 100 100meg
 let gd = db(v(out_p)-v(out_n))
 meas ac g_s0 find gd at=1meg
 set gain_s0 = $&g_s0
+meas ac pk_s0 max gd from=100 to=1meg
+let peak_s0 = pk_s0 - g_s0
+echo "peak_low_db = $&peak_s0"
 let gl = gd - g_s0 + 3
 meas ac fl_s0 when gl=0 rise=1
 let f_s0 = fl_s0/1000
@@ -45,6 +50,9 @@ ac dec 20 100 100meg
 let gd = db(v(out_p)-v(out_n))
 meas ac g_s50 find gd at=1meg
 set gain_s50 = $&g_s50
+meas ac pk_s50 max gd from=100 to=1meg
+let peak_s50 = pk_s50 - g_s50
+echo "peak_low_db = $&peak_s50"
 let gl = gd - g_s50 + 3
 meas ac fl_s50 when gl=0 rise=1
 let f_s50 = fl_s50/1000
@@ -63,6 +71,9 @@ ac dec 20 100 100meg
 let gd = db(v(out_p)-v(out_n))
 meas ac g_f0 find gd at=1meg
 set gain_f0 = $&g_f0
+meas ac pk_f0 max gd from=100 to=1meg
+let peak_f0 = pk_f0 - g_f0
+echo "peak_low_db = $&peak_f0"
 let gl = gd - g_f0 + 3
 meas ac fl_f0 when gl=0 rise=1
 let f_f0 = fl_f0/1000
@@ -77,6 +88,9 @@ ac dec 20 100 100meg
 let gd = db(v(out_p)-v(out_n))
 meas ac g_f50 find gd at=1meg
 set gain_f50 = $&g_f50
+meas ac pk_f50 max gd from=100 to=1meg
+let peak_f50 = pk_f50 - g_f50
+echo "peak_low_db = $&peak_f50"
 let gl = gd - g_f50 + 3
 meas ac fl_f50 when gl=0 rise=1
 let f_f50 = fl_f50/1000

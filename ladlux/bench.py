@@ -274,7 +274,7 @@ def startup_bench(folder, header, netlist):
 # Figures that each deck run through solved_run must print
 DECK_FIGURES = {
     "stability": ("tia_pm_deg", "rejection_pm_deg", "cm_pm_deg", "rgc_pm_deg"),
-    "ambient": ("offset_mv", "f_low_khz", "gain_loss_db"),
+    "ambient": ("offset_mv", "f_low_khz", "gain_loss_db", "peak_low_db"),
     "offset": ("offset_mv",),
     "psrr": ("psrr_db", "psrr_100k_db"),
 }

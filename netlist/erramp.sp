@@ -6,14 +6,19 @@
 xmb0 IB_ERR IB_ERR AVSS AVSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * quarter of the reference, 2.5 uA
 xmb1 bias_p IB_ERR AVSS AVSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* PMOS diode, 2.5 uA, same L and W/L ratio as the tail
+* PMOS diode, 2.5 uA, same W/L ratio as the tail
 xmb2 bias_p bias_p AVDD AVDD sg13_hv_pmos w=7.5u l=24u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+* fast-sink cascode bias, 2.5 uA
+xmbc ncas bias_p AVDD AVDD sg13_hv_pmos w=7.5u l=24u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+* narrow and long for about 1.6 V, which leaves the fast sink 0.65 to 0.85 V
+xmnc ncas ncas AVSS AVSS sg13_hv_nmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * split tail
-* 7 uA, gm/ID near 2.6, 504 um2 for matching
-xmt1 src_p bias_p AVDD AVDD sg13_hv_pmos w=21u l=24u ng=2 as=7.14p ad=3.57p ps=43.36u pd=21.68u
+* 7 uA, gm/ID near 2.6, ten fingers so that the fast-range source is two of them
+* 2016 um2, so those two fingers match the tail to about 0.08%
+xmt1 src_p bias_p AVDD AVDD sg13_hv_pmos w=42u l=48u ng=10 as=8.568p ad=7.14p ps=54.48u pd=45.4u
 * 7 uA, matched to the other half
-xmt2 src_n bias_p AVDD AVDD sg13_hv_pmos w=21u l=24u ng=2 as=7.14p ad=3.57p ps=43.36u pd=21.68u
+xmt2 src_n bias_p AVDD AVDD sg13_hv_pmos w=42u l=48u ng=10 as=8.568p ad=7.14p ps=54.48u pd=45.4u
 
 * input pair
 * 280 um2 for offset, gm/ID near 10
@@ -35,6 +40,14 @@ xm3 drn_a drn_a AVSS AVSS sg13_hv_nmos w=30u l=75u ng=5 as=6.12p ad=6.12p ps=38.
 xm5a fold_a drn_a stk_a AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * 1/10, lower unit
 xm5b stk_a drn_a AVSS AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* fast-range sink, one unit, a fifth of side A
+* The fast range takes its extra Gm here, ahead of the slow mirrors. Only side A can
+* sink from its own diode, so a fixed fifth of the tail on side B balances it.
+xm12x ca_a drn_a AVSS AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* cascode, gm/ID near 15
+* With 50 uA of ambient VC sits 0.7 V below VR. Uncascoded, the fast-range outputs
+* followed it and put 2.8 mV of offset on the fast range (ambient, slow_cold, 85 C).
+xmca ext_a ncas ca_a AVSS sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * side A, turn back down
 * PMOS diode, ten 1.5 um x 120 um units
@@ -46,16 +59,13 @@ xm10 mir_a fold_a AVDD AVDD sg13_hv_pmos w=15u l=120u ng=10 as=3.06p ad=2.55p ps
 * share their length effects. Series segments of the same gate left their inner nodes
 * without a defined voltage at -40 C while the supply came up, and the start-up
 * transient stopped there.
-* diode, ten 1 um fingers, 250 um long like the four 62.5 um segments it replaces
-xm11 mir_a mir_a AVSS AVSS sg13_hv_nmos w=10u l=250u ng=10 as=2.04p ad=1.7p ps=16.08u pd=13.4u
+* diode, ten 2 um fingers, 250 um long like the four 62.5 um segments it replaces
+xm11 mir_a mir_a AVSS AVSS sg13_hv_nmos w=20u l=250u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u
 
-* side A, outputs
-* sensitive output, 1/10 of the diode, always on VC
-xm12s VC mir_a AVSS AVSS sg13_hv_nmos w=1u l=250u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The other 9/10 stays biased in both ranges and is only steered, so no mirror gate
-* moves at a range change.
-* 9/10 of the diode, steered
-xm12x ext_a mir_a AVSS AVSS sg13_hv_nmos w=9u l=250u ng=9 as=1.7p ad=1.7p ps=13.4u pd=13.4u
+* side A, output
+* 1/10 of the diode, on VC in both ranges
+* 2 um holds the kit's 3 nm width error to 0.15% of the output current.
+xm12s VC mir_a AVSS AVSS sg13_hv_nmos w=2u l=250u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * side B, first division
 * diode, same as side A
@@ -65,25 +75,40 @@ xm6a mir_b drn_b stk_b AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u 
 * 1/10, lower unit
 xm6b stk_b drn_b AVSS AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * PMOS diode, one long device like mir_a
-* diode, ten 1.5 um fingers, 120 um long like the four 30 um segments it replaces
-xm7 mir_b mir_b AVDD AVDD sg13_hv_pmos w=15u l=120u ng=10 as=3.06p ad=2.55p ps=22.08u pd=18.4u
+* diode, ten 3 um fingers, 120 um long like the four 30 um segments it replaces
+xm7 mir_b mir_b AVDD AVDD sg13_hv_pmos w=30u l=120u ng=10 as=6.12p ad=5.1p ps=40.08u pd=33.4u
 
 * side B, outputs
-* sensitive output, 1/10 of the diode, always on VC
-xm8s VC mir_b AVDD AVDD sg13_hv_pmos w=1.5u l=120u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* 9/10 of the diode, steered
-xm8x ext_b mir_b AVDD AVDD sg13_hv_pmos w=13.5u l=120u ng=9 as=2.55p ad=2.55p ps=18.4u pd=18.4u
+* 1/10 of the diode, on VC in both ranges, 3 um wide like its diode's fingers
+xm8s VC mir_b AVDD AVDD sg13_hv_pmos w=3u l=120u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* fast-range source, two tail fingers, balances the fast-range sink
+xm8x ca_b bias_p AVDD AVDD sg13_hv_pmos w=8.4u l=48u ng=2 as=2.856p ad=1.428p ps=18.16u pd=9.08u
+* cascode on bias_p, gm/ID near 15, body on its source, leaves the fingers 0.65 V or more
+xmcb ext_b bias_p ca_b ca_b sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 
-* steer the 9/10 outputs
-* In the sensitive range the sink is dumped to AVDD and the source to AVSS. Their drain
-* charges have opposite signs when they join VC, so they nearly cancel.
+* mirror feedforward
+* The mirror gates, tens of pF at 0.7 uA, lag the rejection loop by 20 to 40 degrees at
+* its 7 to 11 kHz crossover, and alone they peaked the response by 3 to 4 dB (ambient
+* deck, tt and fast_hot, 85 C). drn_b carries side B's signal ahead of the mirrors, so
+* this network adds the current that the mirror gates hold back, and the sum stays
+* within 8% and 7 degrees of its low-frequency value up to 100 kHz. 1.7 MOhm sets the
+* gain above 25 kHz, 4 pF the corner. No DC flows, so a narrow rhigh serves.
+* 1.7 MOhm
+xrff drn_b ffm AVSS rhigh w=0.5u l=520u
+* 4 pF
+xcff ffm VC cap_cmim w=52u l=52u
+
+* steer the fast-range outputs
+* Both outputs stay biased in both ranges and are only steered, so no gate moves at a
+* range change. In the sensitive range the sink is dumped to AVDD and the source to
+* AVSS. Their drain charges have opposite signs when they join VC, so they nearly cancel.
 * minimum-size switch to VC, fast range
 xsa_n ext_a OF VC AVSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * minimum-size switch to VC, fast range
 xsa_p ext_a OFB VC AVDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dump to AVDD, sensitive range
 * L 10 um limits the crowbar from VC through the switch pair while OF moves.
-* It still carries 0.6 uA with under 0.1 V drop.
+* It still carries 1.4 uA with under 0.2 V drop.
 xda ext_a of_slow AVDD AVDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gate resistor, about 40 kOhm with the 10 um2 gate for a 1 ns edge
 * The level shifter's 0.2 ns edge split the dump switch's channel charge and kicked
