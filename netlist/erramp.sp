@@ -31,19 +31,22 @@ xm2 drn_b INM src_n AVDD sg13_hv_pmos w=70u l=4u ng=10 as=14.28p ad=11.9p ps=88.
 xrdeg src_p src_n AVSS rhigh w=1u l=88u b=0
 
 * side A, first division
-* The first division is built from 6 um x 75 um units, with the diode as five parallel
+* The first division is built from 6 um x 50 um units, with the diode as five parallel
 * units and the 1/10 output as two in series, so no device is narrower than 6 um.
 * The stack reads about 3% high, equally on both sides, and rdeg absorbs it.
+* At 75 um the drn nodes lagged 47 degrees at 300 kHz in the fast range, where the
+* loop then still lifted the 300 kHz reference 0.07 dB over the model's (AC run of the
+* ambient deck, slow_cold, -40 C), and model_bandwidth rose from 6.1 to 7.4%.
 * diode, five units
-xm3 drn_a drn_a AVSS AVSS sg13_hv_nmos w=30u l=75u ng=5 as=6.12p ad=6.12p ps=38.04u pd=38.04u
+xm3 drn_a drn_a AVSS AVSS sg13_hv_nmos w=30u l=50u ng=5 as=6.12p ad=6.12p ps=38.04u pd=38.04u
 * 1/10, upper unit of two in series
-xm5a fold_a drn_a stk_a AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm5a fold_a drn_a stk_a AVSS sg13_hv_nmos w=6u l=50u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * 1/10, lower unit
-xm5b stk_a drn_a AVSS AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm5b stk_a drn_a AVSS AVSS sg13_hv_nmos w=6u l=50u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * fast-range sink, one unit, a fifth of side A
 * The fast range takes its extra Gm here, ahead of the slow mirrors. Only side A can
 * sink from its own diode, so a fixed fifth of the tail on side B balances it.
-xm12x ca_a drn_a AVSS AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm12x ca_a drn_a AVSS AVSS sg13_hv_nmos w=6u l=50u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * cascode, gm/ID near 15
 * With 50 uA of ambient VC sits 0.7 V below VR. Uncascoded, the fast-range outputs
 * followed it and put 2.8 mV of offset on the fast range (ambient, slow_cold, 85 C).
@@ -69,11 +72,11 @@ xm12s VC mir_a AVSS AVSS sg13_hv_nmos w=2u l=250u as=0.68p ad=0.68p ps=4.68u pd=
 
 * side B, first division
 * diode, same as side A
-xm4 drn_b drn_b AVSS AVSS sg13_hv_nmos w=30u l=75u ng=5 as=6.12p ad=6.12p ps=38.04u pd=38.04u
+xm4 drn_b drn_b AVSS AVSS sg13_hv_nmos w=30u l=50u ng=5 as=6.12p ad=6.12p ps=38.04u pd=38.04u
 * 1/10, upper unit of two in series
-xm6a mir_b drn_b stk_b AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm6a mir_b drn_b stk_b AVSS sg13_hv_nmos w=6u l=50u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * 1/10, lower unit
-xm6b stk_b drn_b AVSS AVSS sg13_hv_nmos w=6u l=75u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm6b stk_b drn_b AVSS AVSS sg13_hv_nmos w=6u l=50u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * PMOS diode, one long device like mir_a
 * diode, ten 3 um fingers, 120 um long like the four 30 um segments it replaces
 xm7 mir_b mir_b AVDD AVDD sg13_hv_pmos w=30u l=120u ng=10 as=6.12p ad=5.1p ps=40.08u pd=33.4u
@@ -91,10 +94,10 @@ xmcb ext_b bias_p ca_b ca_b sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.3
 * its 7 to 11 kHz crossover, and alone they peaked the response by 3 to 4 dB (ambient
 * deck, tt and fast_hot, 85 C). drn_b carries side B's signal ahead of the mirrors, so
 * this network adds the current that the mirror gates hold back, and the sum stays
-* within 8% and 7 degrees of its low-frequency value up to 100 kHz. 1.7 MOhm sets the
+* within 15% and 6 degrees of its low-frequency value up to 100 kHz. 1.4 MOhm sets the
 * gain above 25 kHz, 4 pF the corner. No DC flows, so a narrow rhigh serves.
-* 1.7 MOhm
-xrff drn_b ffm AVSS rhigh w=0.5u l=520u
+* 1.4 MOhm
+xrff drn_b ffm AVSS rhigh w=0.5u l=440u
 * 4 pF
 xcff ffm VC cap_cmim w=52u l=52u
 
