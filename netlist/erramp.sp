@@ -88,6 +88,13 @@ xm8s VC mir_b AVDD AVDD sg13_hv_pmos w=3u l=120u as=1.02p ad=1.02p ps=6.68u pd=6
 xm8x ca_b bias_p AVDD AVDD sg13_hv_pmos w=8.4u l=48u ng=2 as=2.856p ad=1.428p ps=18.16u pd=9.08u
 * cascode on bias_p, gm/ID near 15, body on its source, leaves the fingers 0.65 V or more
 xmcb ext_b bias_p ca_b ca_b sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+* drn lead, fast range
+* The fast-range sink follows drn_a, whose pole near 600 kHz lagged the fast range by
+* 30 degrees at 300 kHz. drn_b has the same pole and the opposite sign, so a fifth of a
+* drn node's gate capacitance from drn_b cancels it. It feeds the cascode source,
+* which does not move at a range change.
+* 1.35 pF
+xcfx drn_b ca_b cap_cmim w=30u l=30u
 
 * mirror feedforward
 * The mirror gates, tens of pF at 0.7 uA, lag the rejection loop by 20 to 40 degrees at
