@@ -8,17 +8,23 @@ xmb0 IB_ERR IB_ERR AVSS AVSS sg13_hv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u 
 xmb1 bias_p IB_ERR AVSS AVSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * PMOS diode, 2.5 uA, same W/L ratio as the tail
 xmb2 bias_p bias_p AVDD AVDD sg13_hv_pmos w=7.5u l=24u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+* tail gate filter
+* The tails' gates sit on about 12 pF to AVDD. About 0.8 MOhm from the diode holds their
+* gate-source voltage steady above 20 kHz, so less supply ripple reaches the drn nodes,
+* where the mirror feedforward would carry it to VC. No DC flows.
+* 0.8 MOhm
+xrbf bias_p bias_pf AVSS rhigh w=0.5u l=256u
 * fast-sink cascode bias, 2.5 uA
-xmbc ncas bias_p AVDD AVDD sg13_hv_pmos w=7.5u l=24u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xmbc ncas bias_pf AVDD AVDD sg13_hv_pmos w=7.5u l=24u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 * narrow and long for about 1.6 V, which leaves the fast sink 0.65 to 0.85 V
 xmnc ncas ncas AVSS AVSS sg13_hv_nmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * split tail
 * 7 uA, gm/ID near 2.6, ten fingers so that the fast-range source is two of them
 * 2016 um2, so those two fingers match the tail to about 0.08%
-xmt1 src_p bias_p AVDD AVDD sg13_hv_pmos w=42u l=48u ng=10 as=8.568p ad=7.14p ps=54.48u pd=45.4u
+xmt1 src_p bias_pf AVDD AVDD sg13_hv_pmos w=42u l=48u ng=10 as=8.568p ad=7.14p ps=54.48u pd=45.4u
 * 7 uA, matched to the other half
-xmt2 src_n bias_p AVDD AVDD sg13_hv_pmos w=42u l=48u ng=10 as=8.568p ad=7.14p ps=54.48u pd=45.4u
+xmt2 src_n bias_pf AVDD AVDD sg13_hv_pmos w=42u l=48u ng=10 as=8.568p ad=7.14p ps=54.48u pd=45.4u
 
 * input pair
 * 280 um2 for offset, gm/ID near 10
@@ -68,7 +74,9 @@ xm11 mir_a mir_a AVSS AVSS sg13_hv_nmos w=20u l=250u ng=10 as=4.08p ad=3.4p ps=2
 * side A, output
 * 1/10 of the diode, on VC in both ranges
 * 2 um holds the kit's 3 nm width error to 0.15% of the output current.
-xm12s VC mir_a AVSS AVSS sg13_hv_nmos w=2u l=250u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm12s cs_a mir_a AVSS AVSS sg13_hv_nmos w=2u l=250u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cascode on ncas, a low-impedance source for the mirror feedforward
+xm12c VC ncas cs_a AVSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * side B, first division
 * diode, same as side A
@@ -85,28 +93,30 @@ xm7 mir_b mir_b AVDD AVDD sg13_hv_pmos w=30u l=120u ng=10 as=6.12p ad=5.1p ps=40
 * 1/10 of the diode, on VC in both ranges, 3 um wide like its diode's fingers
 xm8s VC mir_b AVDD AVDD sg13_hv_pmos w=3u l=120u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * fast-range source, two tail fingers, balances the fast-range sink
-xm8x ca_b bias_p AVDD AVDD sg13_hv_pmos w=8.4u l=48u ng=2 as=2.856p ad=1.428p ps=18.16u pd=9.08u
-* cascode on bias_p, gm/ID near 15, body on its source, leaves the fingers 0.65 V or more
-xmcb ext_b bias_p ca_b ca_b sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+xm8x ca_b bias_pf AVDD AVDD sg13_hv_pmos w=8.4u l=48u ng=2 as=2.856p ad=1.428p ps=18.16u pd=9.08u
+* cascode on the tail gate, gm/ID near 15, body on its source, leaves the fingers 0.65 V or more
+xmcb ext_b bias_pf ca_b ca_b sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 * drn lead, fast range
 * The fast-range sink follows drn_a, whose pole near 600 kHz lagged the fast range by
 * 30 degrees at 300 kHz. drn_b has the same pole and the opposite sign, so a fifth of a
-* drn node's gate capacitance from drn_b cancels it. It feeds the cascode source,
-* which does not move at a range change.
+* drn node's gate capacitance from drn_b cancels it. It feeds the sink cascode's source,
+* which neither moves at a range change nor follows AVDD as the source cascode's does.
 * 1.35 pF
-xcfx drn_b ca_b cap_cmim w=30u l=30u
+xcfx drn_b ca_a cap_cmim w=30u l=30u
 
 * mirror feedforward
 * The mirror gates, tens of pF at 0.7 uA, lag the rejection loop by 20 to 40 degrees at
 * its 7 to 11 kHz crossover, and alone they peaked the response by 3 to 4 dB (ambient
 * deck, tt and fast_hot, 85 C). drn_b carries side B's signal ahead of the mirrors, so
 * this network adds the current that the mirror gates hold back, and the sum stays
-* within 15% and 6 degrees of its low-frequency value up to 100 kHz. 1.4 MOhm sets the
-* gain above 25 kHz, 4 pF the corner. No DC flows, so a narrow rhigh serves.
-* 1.4 MOhm
-xrff drn_b ffm AVSS rhigh w=0.5u l=440u
-* 4 pF
-xcff ffm VC cap_cmim w=52u l=52u
+* within 7% and 5 degrees of its low-frequency value up to 100 kHz. 1 MOhm sets the
+* gain above 25 kHz, 4.7 pF the corner. No DC flows, so a narrow rhigh serves.
+* The network feeds the output cascode's source, not VC. On VC it drew VC's supply
+* ripple, which follows VR, to AVSS and held the supply rejection at 34 dB at 100 kHz.
+* 1 MOhm
+xrff drn_b ffm AVSS rhigh w=0.5u l=300u
+* 4.7 pF
+xcff ffm cs_a cap_cmim w=56u l=56u
 
 * steer the fast-range outputs
 * Both outputs stay biased in both ranges and are only steered, so no gate moves at a
