@@ -39,14 +39,19 @@ xm6p A_P NCM AVSS AVSS sg13_hv_nmos w=67.2u l=0.7u ng=24 as=13.61p ad=12.77p ps=
 xm6n A_N NCM AVSS AVSS sg13_hv_nmos w=67.2u l=0.7u ng=24 as=13.61p ad=12.77p ps=82.52u pd=76.32u
 
 * Miller compensation
-* 3.2 kOhm, about 6/gm5: the zero sits near the loop crossover and
-* buys back the phase lost at the Y nodes
-xrzp x1p zp AVSS rhigh w=2u l=4.4u
-* sets GBW near 35 MHz with gm1 300 uS
-xccp zp A_N cap_cmim w=30u l=30u
-* 3.2 kOhm, about 6/gm5, as on the P side
-xrzn x1n zn AVSS rhigh w=2u l=4.4u
-* sets GBW near 35 MHz with gm1 300 uS
-xccn zn A_P cap_cmim w=30u l=30u
+* The RGC's current gain rises by up to 3.5 dB near 33 MHz with the photodiode at
+* fast_hot, and the fast range peaked by 3.3 dB there (AC run at the kept code, 85 C).
+* A zero near 20 MHz, with less Miller capacitance, rolls the fast loop off over that
+* rise, and 0.6 pF across the fast string takes the rest.
+* The zero resistor is rsil. rhigh moved it more than two to one over the corners and
+* temperature, and at slow_cold and -40 C the larger value left 51 degrees.
+* 7.9 kOhm, about 15/gm5
+xrzp x1p zp AVSS rsil w=1u l=1150u
+* 1.09 pF, GBW near 45 MHz with gm1 300 uS
+xccp zp A_N cap_cmim w=27u l=27u
+* 7.9 kOhm, as on the P side
+xrzn x1n zn AVSS rsil w=1u l=1150u
+* 1.09 pF, as on the P side
+xccn zn A_P cap_cmim w=27u l=27u
 
 .ends tia

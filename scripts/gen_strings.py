@@ -124,7 +124,7 @@ def string(block, rf, rsw, fix_sil_w, fix_hi_w, seg_sil_w, seg_hi_w, pw, png, nw
 SENSITIVE = dict(rf=50486, rsw=3379, fix_sil_w=0.5, fix_hi_w=2, seg_sil_w=0.5, seg_hi_w=5,
                  pw=4, png=1, nw=0.3, nl=0.6, range_pin="RS", cf=14)
 FAST = dict(rf=5066.5, rsw=347.9, fix_sil_w=2, fix_hi_w=10, seg_sil_w=5, seg_hi_w=50,
-            pw=40, png=4, nw=3, nl=0.6, range_pin="RF")
+            pw=40, png=4, nw=3, nl=0.6, range_pin="RF", cf=20)
 # figures of the trim bench on these strings (tt, slow_cold and fast_hot, 3.0 and 3.6 V, rgc extracted)
 MEASURED = (
     "Trim bench, tt, slow_cold and fast_hot at 3.0 and 3.6 V, rgc extracted: the step between",
