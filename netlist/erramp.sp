@@ -9,8 +9,8 @@ xmb1 bias_p IB_ERR AVSS AVSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u p
 * PMOS diode, 2.5 uA, same W/L ratio as the tail
 xmb2 bias_p bias_p AVDD AVDD sg13_hv_pmos w=7.5u l=24u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 * tail gate filter
-* The tails' gates sit on about 12 pF to AVDD. About 0.8 MOhm from the diode holds their
-* gate-source voltage steady above 20 kHz, so less supply ripple reaches the drn nodes,
+* The tails' gates sit on about 23 pF to AVDD. About 0.8 MOhm from the diode holds their
+* gate-source voltage steady above 10 kHz, so less supply ripple reaches the drn nodes,
 * where the mirror feedforward would carry it to VC. No DC flows.
 * 0.8 MOhm
 xrbf bias_p bias_pf AVSS rhigh w=0.5u l=256u
@@ -20,29 +20,31 @@ xmbc ncas bias_pf AVDD AVDD sg13_hv_pmos w=7.5u l=24u as=2.55p ad=2.55p ps=15.68
 xmnc ncas ncas AVSS AVSS sg13_hv_nmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * split tail
-* 7 uA, gm/ID near 2.6, ten fingers so that the fast-range source is two of them
-* 2016 um2, so those two fingers match the tail to about 0.08%
-xmt1 src_p bias_pf AVDD AVDD sg13_hv_pmos w=42u l=48u ng=10 as=8.568p ad=7.14p ps=54.48u pd=45.4u
-* 7 uA, matched to the other half
-xmt2 src_n bias_pf AVDD AVDD sg13_hv_pmos w=42u l=48u ng=10 as=8.568p ad=7.14p ps=54.48u pd=45.4u
+* 10 uA, gm/ID near 2.6, fifteen fingers so that the fast-range source is three of them
+* The mirrors and outputs carry a tenth and a hundredth of it, enough to slew the 30 pF
+* integrator at power-up.
+xmt1 src_p bias_pf AVDD AVDD sg13_hv_pmos w=63u l=48u ng=15 as=11.424p ad=11.424p ps=72.64u pd=72.64u
+* 10 uA, matched to the other half
+xmt2 src_n bias_pf AVDD AVDD sg13_hv_pmos w=63u l=48u ng=15 as=11.424p ad=11.424p ps=72.64u pd=72.64u
 
 * input pair
-* 280 um2 for offset, gm/ID near 10
+* 280 um2 for offset, gm/ID near 8.5
 xm1 drn_a INP src_p AVDD sg13_hv_pmos w=70u l=4u ng=10 as=14.28p ad=11.9p ps=88.08u pd=73.4u
-* 280 um2 for offset, gm/ID near 10
+* 280 um2 for offset, gm/ID near 8.5
 xm2 drn_b INM src_n AVDD sg13_hv_pmos w=70u l=4u ng=10 as=14.28p ad=11.9p ps=88.08u pd=73.4u
 * source degeneration
-* About 120 kOhm sets the core near 10 uS. It carries no DC at balance,
-* so 1 um width is kept for a low body capacitance.
-xrdeg src_p src_n AVSS rhigh w=1u l=88u b=0
+* About 83 kOhm sets the amplifier's Gm near 150 nS (erramp alone, tt, 27 C), which sets
+* the loop's crossover with the 30 pF integrator. It carries no DC at balance, so 1 um
+* width is kept for a low body capacitance.
+xrdeg src_p src_n AVSS rhigh w=1u l=56u b=0
 
 * side A, first division
 * The first division is built from 6 um x 50 um units, with the diode as five parallel
 * units and the 1/10 output as two in series, so no device is narrower than 6 um.
 * The stack reads about 3% high, equally on both sides, and rdeg absorbs it.
-* At 75 um the drn nodes lagged 47 degrees at 300 kHz in the fast range, where the
-* loop then still lifted the 300 kHz reference 0.07 dB over the model's (AC run of the
-* ambient deck, slow_cold, -40 C), and model_bandwidth rose from 6.1 to 7.4%.
+* Keep the units short: at 75 um the drn nodes lagged 47 degrees at 300 kHz in the fast
+* range, and the loop lifted the 300 kHz reference over the model's (AC run of the ambient
+* deck, slow_cold, -40 C).
 * diode, five units
 xm3 drn_a drn_a AVSS AVSS sg13_hv_nmos w=30u l=50u ng=5 as=6.12p ad=6.12p ps=38.04u pd=38.04u
 * 1/10, upper unit of two in series
@@ -56,7 +58,7 @@ xm12x ca_a drn_a AVSS AVSS sg13_hv_nmos w=6u l=50u as=2.04p ad=2.04p ps=12.68u p
 * cascode, gm/ID near 15
 * With 50 uA of ambient VC sits 0.7 V below VR. Uncascoded, the fast-range outputs
 * followed it and put 2.8 mV of offset on the fast range (ambient, slow_cold, 85 C).
-xmca ext_a ncas ca_a AVSS sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmca ext_a ncas ca_a AVSS sg13_hv_nmos w=4.5u l=1u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
 * side A, turn back down
 * PMOS diode, ten 1.5 um x 120 um units
@@ -68,7 +70,7 @@ xm10 mir_a fold_a AVDD AVDD sg13_hv_pmos w=15u l=120u ng=10 as=3.06p ad=2.55p ps
 * share their length effects. Series segments of the same gate left their inner nodes
 * without a defined voltage at -40 C while the supply came up, and the start-up
 * transient stopped there.
-* diode, ten 2 um fingers, 250 um long like the four 62.5 um segments it replaces
+* diode, ten 2 um fingers
 xm11 mir_a mir_a AVSS AVSS sg13_hv_nmos w=20u l=250u ng=10 as=4.08p ad=3.4p ps=28.08u pd=23.4u
 
 * side A, output
@@ -76,7 +78,7 @@ xm11 mir_a mir_a AVSS AVSS sg13_hv_nmos w=20u l=250u ng=10 as=4.08p ad=3.4p ps=2
 * 2 um holds the kit's 3 nm width error to 0.15% of the output current.
 xm12s cs_a mir_a AVSS AVSS sg13_hv_nmos w=2u l=250u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode on ncas, a low-impedance source for the mirror feedforward
-xm12c VC ncas cs_a AVSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm12c VC ncas cs_a AVSS sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * side B, first division
 * diode, same as side A
@@ -86,16 +88,16 @@ xm6a mir_b drn_b stk_b AVSS sg13_hv_nmos w=6u l=50u as=2.04p ad=2.04p ps=12.68u 
 * 1/10, lower unit
 xm6b stk_b drn_b AVSS AVSS sg13_hv_nmos w=6u l=50u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * PMOS diode, one long device like mir_a
-* diode, ten 3 um fingers, 120 um long like the four 30 um segments it replaces
+* diode, ten 3 um fingers
 xm7 mir_b mir_b AVDD AVDD sg13_hv_pmos w=30u l=120u ng=10 as=6.12p ad=5.1p ps=40.08u pd=33.4u
 
 * side B, outputs
 * 1/10 of the diode, on VC in both ranges, 3 um wide like its diode's fingers
 xm8s VC mir_b AVDD AVDD sg13_hv_pmos w=3u l=120u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* fast-range source, two tail fingers, balances the fast-range sink
-xm8x ca_b bias_pf AVDD AVDD sg13_hv_pmos w=8.4u l=48u ng=2 as=2.856p ad=1.428p ps=18.16u pd=9.08u
+* fast-range source, three tail fingers, balances the fast-range sink
+xm8x ca_b bias_pf AVDD AVDD sg13_hv_pmos w=12.6u l=48u ng=3 as=2.856p ad=2.856p ps=18.16u pd=18.16u
 * cascode on the tail gate, gm/ID near 15, body on its source, leaves the fingers 0.65 V or more
-xmcb ext_b bias_pf ca_b ca_b sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+xmcb ext_b bias_pf ca_b ca_b sg13_hv_pmos w=15u l=1u ng=2 as=5.1p ad=2.55p ps=31.36u pd=15.68u
 * drn lead, fast range
 * The fast-range sink follows drn_a, whose pole near 600 kHz lagged the fast range by
 * 30 degrees at 300 kHz. drn_b has the same pole and the opposite sign, so a fifth of a
@@ -105,16 +107,17 @@ xmcb ext_b bias_pf ca_b ca_b sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=21.
 xcfx drn_b ca_a cap_cmim w=30u l=30u
 
 * mirror feedforward
-* The mirror gates, tens of pF at 0.7 uA, lag the rejection loop by 20 to 40 degrees at
+* The mirror gates, tens of pF at 1 uA, lag the rejection loop by 20 to 40 degrees at
 * its 7 to 11 kHz crossover, and alone they peaked the response by 3 to 4 dB (ambient
 * deck, tt and fast_hot, 85 C). drn_b carries side B's signal ahead of the mirrors, so
 * this network adds the current that the mirror gates hold back, and the sum stays
-* within 7% and 5 degrees of its low-frequency value up to 100 kHz. 1 MOhm sets the
-* gain above 25 kHz, 4.7 pF the corner. No DC flows, so a narrow rhigh serves.
-* The network feeds the output cascode's source, not VC. On VC it drew VC's supply
-* ripple, which follows VR, to AVSS and held the supply rejection at 34 dB at 100 kHz.
-* 1 MOhm
-xrff drn_b ffm AVSS rhigh w=0.5u l=300u
+* within 7% and 3 degrees of its low-frequency value up to 100 kHz (erramp alone, tt,
+* 27 C). 0.8 MOhm sets the gain above 25 kHz, 4.7 pF the corner. No DC flows, so a
+* narrow rhigh serves.
+* Feed the output cascode's source, never VC: on VC the network drew a current from VC's
+* own supply ripple and held the supply rejection at 34 dB at 100 kHz (psrr, tt).
+* 0.8 MOhm
+xrff drn_b ffm AVSS rhigh w=0.5u l=250u
 * 4.7 pF
 xcff ffm cs_a cap_cmim w=56u l=56u
 
@@ -152,23 +155,35 @@ xpre_p VC PREB VR AVDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.
 * reference filter
 * The rejection pair's reference gate sees VR, filtered like VC. A bare VREJ follows
 * AVDD and held the supply rejection at 27 dB; the 4 kHz filter raised it to 53 dB.
-* 2 MOhm, no DC, so a narrow rhigh serves
-xrvr VREJ VR AVSS rhigh w=0.5u l=617u
+* 1.33 MOhm, no DC, so a narrow rhigh serves
+* With 30 pF it keeps VR's 40 us time constant. At 2 MOhm VR recovered more slowly from
+* the power-up swing, and the 50 uA power-up settled in 455 us instead of 389 us
+* (startup deck, sensitive range, slow_cold, 85 C).
+xrvr VREJ VR AVSS rhigh w=0.5u l=411u
 * bypass during preset, so VR settles with VC inside the reset
 xbyp_n VREJ PRE VR AVSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bypass, PMOS half
 xbyp_p VREJ PREB VR AVDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 10 pF, matches the first integrator half
+* equal to the integrator, so VR takes half of VC's power-up swing
+* 10 pF, matches the first integrator third
 xcvr1 VR AVSS cap_cmim w=81.65u l=81.65u
-* 10 pF, matches the second integrator half
+* 10 pF, matches the second integrator third
 xcvr2 VR AVSS cap_cmim w=81.65u l=81.65u
+* 10 pF, matches the third integrator third
+xcvr3 VR AVSS cap_cmim w=81.65u l=81.65u
 
 * integrator capacitor
 * The capacitor returns to VR, so supply ripple that reaches VR through the filter
 * moves both rejection gates together. Returned to AVSS, it reached VR alone and
 * held the supply rejection at 24 dB at 100 kHz in the sensitive range.
+* Supply ripple reaches VC as small currents, through the rejection pair's gate overlap
+* and the PMOS junctions on VC, and VC less VR is that current over the integrator.
+* 20 pF held the supply rejection at 42.1 dB at 100 kHz (psrr, slow_cold, sample 17);
+* 30 pF gives 43.6 dB there.
 * 10 pF, 81.65 um square at 1.5 fF/um2
 xcint1 VC VR cap_cmim w=81.65u l=81.65u
-* 10 pF, second half
+* 10 pF, second third
 xcint2 VC VR cap_cmim w=81.65u l=81.65u
+* 10 pF, last third
+xcint3 VC VR cap_cmim w=81.65u l=81.65u
 .ends erramp
