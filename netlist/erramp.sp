@@ -10,8 +10,9 @@ xmb1 bias_p IB_ERR AVSS AVSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u p
 xmb2 bias_p bias_p AVDD AVDD sg13_hv_pmos w=7.5u l=24u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 * tail gate filter
 * The tails' gates sit on about 23 pF to AVDD. About 0.8 MOhm from the diode holds their
-* gate-source voltage steady above 10 kHz, so less supply ripple reaches the drn nodes,
-* where the mirror feedforward would carry it to VC. No DC flows.
+* gate-source voltage steady above 10 kHz, which halves the supply ripple on the drn nodes
+* at 100 kHz but moves the supply rejection by only 0.3 dB (psrr deck, tt, sample 17).
+* No DC flows.
 * 0.8 MOhm
 xrbf bias_p bias_pf AVSS rhigh w=0.5u l=256u
 * fast-sink cascode bias, 2.5 uA
@@ -21,8 +22,9 @@ xmnc ncas ncas AVSS AVSS sg13_hv_nmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4
 
 * split tail
 * 10 uA, gm/ID near 2.6, fifteen fingers so that the fast-range source is three of them
-* The mirrors and outputs carry a tenth and a hundredth of it, enough to slew the 30 pF
-* integrator at power-up.
+* The mirrors and outputs carry a tenth and a hundredth of it, for the 30 pF integrator's
+* slewing. At 7 uA the 50 uA power-up settled 30 us later (startup deck, sensitive range,
+* slow_cold, 85 C).
 xmt1 src_p bias_pf AVDD AVDD sg13_hv_pmos w=63u l=48u ng=15 as=11.424p ad=11.424p ps=72.64u pd=72.64u
 * 10 uA, matched to the other half
 xmt2 src_n bias_pf AVDD AVDD sg13_hv_pmos w=63u l=48u ng=15 as=11.424p ad=11.424p ps=72.64u pd=72.64u
@@ -102,7 +104,9 @@ xmcb ext_b bias_pf ca_b ca_b sg13_hv_pmos w=15u l=1u ng=2 as=5.1p ad=2.55p ps=31
 * The fast-range sink follows drn_a, whose pole near 600 kHz lagged the fast range by
 * 30 degrees at 300 kHz. drn_b has the same pole and the opposite sign, so a fifth of a
 * drn node's gate capacitance from drn_b cancels it. It feeds the sink cascode's source,
-* which neither moves at a range change nor follows AVDD as the source cascode's does.
+* which does not move at a range change. Never feed the source cascode's source: it
+* follows AVDD, and there the capacitor held the supply rejection at 24 dB at 100 kHz
+* (psrr deck, tt, sample 17).
 * 1.35 pF
 xcfx drn_b ca_a cap_cmim w=30u l=30u
 
@@ -115,7 +119,8 @@ xcfx drn_b ca_a cap_cmim w=30u l=30u
 * 27 C). 0.8 MOhm sets the gain above 25 kHz, 4.7 pF the corner. No DC flows, so a
 * narrow rhigh serves.
 * Feed the output cascode's source, never VC: on VC the network drew a current from VC's
-* own supply ripple and held the supply rejection at 34 dB at 100 kHz (psrr, tt).
+* own supply ripple, which cost 4.5 dB of supply rejection at 100 kHz (psrr deck, tt,
+* sample 17).
 * 0.8 MOhm
 xrff drn_b ffm AVSS rhigh w=0.5u l=250u
 * 4.7 pF
@@ -131,7 +136,7 @@ xsa_n ext_a OF VC AVSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 xsa_p ext_a OFB VC AVDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dump to AVDD, sensitive range
 * L 10 um limits the crowbar from VC through the switch pair while OF moves.
-* It still carries 1.4 uA with under 0.2 V drop.
+* It still carries 2 uA with about 0.25 V drop.
 xda ext_a of_slow AVDD AVDD sg13_hv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gate resistor, about 40 kOhm with the 10 um2 gate for a 1 ns edge
 * The level shifter's 0.2 ns edge split the dump switch's channel charge and kicked
@@ -147,7 +152,7 @@ xdb ext_b ofb_slow AVSS AVSS sg13_hv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u 
 xrdb OFB ofb_slow AVSS rhigh w=0.5u l=15u
 
 * preset switch
-* 2 um, settles 20 pF well inside the reset
+* 2 um, settles 30 pF well inside the reset
 xpre_n VC PRE VR AVSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2 um, conducts when VR is high
 xpre_p VC PREB VR AVDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
