@@ -116,6 +116,6 @@ xms VLIFT lift_g AVSS AVSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36
 xmpf AVSS vtap rej_s rej_s sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * 50 kOhm with xcf filters the follower noise above 100 kHz
 xrf rej_s VREJ AVSS rhigh w=2u l=71.5u
-* about 30 pF also supplies the charge for the 20 pF preset
+* about 30 pF also supplies the charge that the preset moves onto VC and VR
 xcf VREJ AVSS cap_cmim w=141u l=141u
 .ends bias
