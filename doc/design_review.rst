@@ -216,3 +216,17 @@ for any of them.
        1.359%, and nominal lies at least 1.50% inside the span (trim bench,
        three corners, rgc extracted).
      - trim_step, trim_span, trim_sensitive, trim_fast
+   * - DR24
+     - The error amplifier's mirror nodes carry tens of pF of gate at about
+       1 uA, with poles near 22 to 40 kHz, and cost the rejection loop about
+       37 degrees at its 7 kHz crossover. The response peaked by 2.7 to
+       4.0 dB near 15 kHz, and a tenfold Gm would put the crossover past
+       them.
+     - high
+     - A feedforward network from drn_b, ahead of the mirrors, adds the
+       current that the mirror gates hold back, and the fast range takes
+       its extra Gm ahead of the mirrors. The peak is at most 0.32 dB and
+       the loop margin at least 83.7 degrees (ambient and stability
+       benches, three corners, rgc extracted). The acquire mode's separate
+       transconductor is left for that mode.
+     - peaking_low, stability_rejection, rejection_corner

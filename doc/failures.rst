@@ -398,6 +398,72 @@ Peaking read below zero
    the reference, so a flat response reads exactly zero (ac bench,
    slow_cold).
 
+Rejection loop peaking by 3 to 4 dB near 15 kHz
+   The response rose by 3.0 dB (tt, 85 C) and 4.0 dB (fast_hot, 85 C) near
+   the rejection corner (ambient bench, peak_low_db). Cause: the error
+   amplifier's mirror gates, tens of pF at about 1 uA, put poles at 22 to
+   26 kHz and lagged 26 degrees at the 7 kHz crossover. For this high-pass
+   the peak follows the lag where the loop gain is 0.2 to 0.5 rather than
+   the phase margin alone: a 74-degree margin with one pole at 3.3 times the
+   crossover still peaks by 1.45 dB. Fix: an rhigh and cap_cmim network from
+   drn_b, ahead of the mirrors, adds the current that the mirror gates hold
+   back, so the amplifier's Gm stays within 7% and 3 degrees of its low
+   value up to 100 kHz (erramp alone, tt). The peak is now at most 0.32 dB
+   and the loop margin at least 83.7 degrees (ambient and stability
+   benches, three corners).
+
+Mirror diodes closed through source followers
+   Buffering each long mirror diode with a source follower from drain to
+   gate gave a flat AC response, but the supply bench stopped with a time
+   step too small at tt. Cause: in the kit's quasi-static model the long
+   diode's drain-charge transcapacitance, about a quarter of its 7 to 22 pF
+   gate, feeds the gate back to the drain in phase, a positive loop gain
+   near 7. Fix: dropped for the feedforward network.
+
+Fast range through the slow mirrors
+   The steered 9/10 outputs carried the fast range's Gm through the same
+   slow mirrors, and a feedforward for them would need about 40 pF. Fix: the
+   fast range takes its extra Gm from one drn_a unit ahead of the mirrors,
+   balanced by three tail fingers on side B, each on a cascode.
+
+Rejection loop lifting the 300 kHz reference
+   The first division's drn nodes lagged 47 to 75 degrees at 300 kHz, where
+   the loop still lifted the fast range's trim frequency by 0.25 dB
+   (ambient deck, fast_hot, 85 C), and model_bandwidth rose from 6.1 to
+   7.4% (model bench, slow_cold). Fix: 50 um units instead of 75 um, and
+   1.35 pF from drn_b into the fast sink's cascode source, which cancels the
+   drn pole of the fast path.
+
+Fast-range offset following VC
+   With 50 uA of ambient VC sits 0.7 V below VR, and the uncascoded
+   fast-range outputs followed it: 2.8 mV of offset (ambient bench,
+   slow_cold, 85 C). Fix: both fast-range outputs are cascoded.
+
+Supply rejection of 24 dB from the drn lead
+   Supply rejection fell to 24.4 dB at 100 kHz and 26.0 dB at 1 MHz (psrr
+   bench, tt, 20 samples). Cause: the drn lead capacitor fed the fast
+   source's cascode source, which follows AVDD, and the feedforward network
+   on VC drew a current from VC's own ripple (4.5 dB of it). Fix: the lead
+   feeds the sink cascode's source and the network feeds the source of a
+   cascode on the sensitive output, not VC.
+
+Ripple current on VC over a 20 pF integrator
+   Supply rejection at 100 kHz read 42.09 dB at slow_cold (psrr bench,
+   sample 17), against 42.90 dB before the error amplifier was changed.
+   Cause: supply ripple reaches VC as small currents through the rejection
+   pair's gate overlap (about 3 nA/V) and the PMOS junctions on VC (about
+   1.8 nA/V), and VC less VR is that current over the integrator. Fix: a
+   30 pF integrator with 1.5 times the Gm, so the crossover stays, for
+   43.64 dB there.
+
+Slower power-up with the larger integrator
+   With Gm raised through the degeneration alone, the sensitive range with
+   50 uA settled in 484 us at slow_cold and 85 C (start-up deck). Cause: the
+   same output currents slewed 30 pF, and VR, filtered by 2 MOhm and 30 pF,
+   recovered slowly from the power-up swing. Fix: tails of 10 uA instead of
+   7 uA and a 1.33 MOhm VR filter, which keeps VR's 40 us time constant, for
+   391 us (startup bench, slow_cold).
+
 Behavioural model
 -----------------
 
