@@ -48,8 +48,9 @@ vmark mark 0 pwl(0 0 39.7u 0 39.99u 0 40.25u 0 40.39u 0 54.7u 0 54.99u 0 55.25u 
 
 .control
 set num_threads=1
-* KLU factors this matrix in about half the time of the default solver.
-option klu
+* The default solver: with KLU the operating point failed at slow_cold, -40 C
+* (gmin and source stepping and the transient op), where the default solver
+* finds it in one dynamic gmin stepping.
 save v(out_p) v(out_n)
 * 10 ns print step; the time step may grow to 500 ns where nothing moves.
 tran 10n 56u 0 500n

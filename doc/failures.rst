@@ -157,6 +157,17 @@ rhigh segment under the kit's minimum length
    segments are 5 um wide in the sensitive string and 50 um in the fast
    one, for at least 1.055 um.
 
+Code 0 too close to nominal at slow_cold, again
+   With the new error amplifier merged, code 0 lay only 0.98% under
+   nominal at slow_cold and 3.6 V, so trim_span (at least 1%) failed in the
+   clean-clone run, while code 31 lay 2.6% over it at fast_hot. Cause: the
+   rejection loop now lifts the 300 kHz test frequency by about 0.6% over
+   the response at 100 kHz (curve_response, tt), so every code read about
+   0.75% higher than on the strings' own sizing runs. Fix: Rf of both
+   strings 0.63% lower, for equal margins at the two ends: 1.61% at
+   slow_cold and 3.6 V and 1.81% at fast_hot and 3.6 V (trim bench, rgc
+   extracted).
+
 Drawn core
 ----------
 
@@ -389,6 +400,16 @@ Settling time moved by trtol
    67.0 us. Cause: the looser step control is too coarse for that slow tail,
    which runs within about 1 mV of the 20 mV band. Fix: both logic benches
    keep trtol at 1.
+
+Operating point lost with KLU at slow_cold, -40 C
+   With KLU the pulse bench found no operating point at slow_cold and
+   -40 C: dynamic and true gmin stepping, source stepping and the transient
+   op all failed, and the run gave no value for function_corners (clean-clone
+   run of .ci/run). The same deck with the default solver finds it in one
+   dynamic gmin stepping and reads 1.185 to 1.191 (pulse, slow_cold, -40 C,
+   rgc extracted). Cause: not isolated; the two solvers pivot differently
+   and only KLU's path through the stepping failed. Fix: the pulse bench
+   keeps the default solver, at about 42 s a run against about 27 s.
 
 Peaking read below zero
    The ac bench took its 300 kHz reference by an interpolated measure and

@@ -127,20 +127,21 @@ def string(block, rf, rsw, fix_sil_w, fix_hi_w, seg_sil_w, seg_hi_w, pw, png, nw
 # NMOS are 0.6 um long. The fast string is the sensitive one at a tenth of the
 # resistance: its switches and its segments are ten times as wide, so one code
 # gives the same ratio in both ranges at every corner.
-# Rf puts nominal 0.1 code above the reset code at typical, where the span
-# margins at slow_cold (code 0) and fast_hot (code 31) are equal.
-SENSITIVE = dict(rf=50486, rsw=3379, fix_sil_w=0.5, fix_hi_w=2, seg_sil_w=0.5, seg_hi_w=5,
+# Rf is set for about equal span margins at slow_cold (code 0) and fast_hot
+# (code 31), read at the 300 kHz test frequency, where the rejection loop lifts
+# the response by about 0.6% over its value at 100 kHz (curve_response, tt).
+SENSITIVE = dict(rf=50170, rsw=3379, fix_sil_w=0.5, fix_hi_w=2, seg_sil_w=0.5, seg_hi_w=5,
                  pw=4, png=1, nw=0.3, nl=0.6, range_pin="RS", cf=14)
-FAST = dict(rf=5066.5, rsw=347.9, fix_sil_w=2, fix_hi_w=10, seg_sil_w=5, seg_hi_w=50,
+FAST = dict(rf=5035, rsw=347.9, fix_sil_w=2, fix_hi_w=10, seg_sil_w=5, seg_hi_w=50,
             pw=40, png=4, nw=3, nl=0.6, range_pin="RF", bypass=44)
-# figures of the trim bench on these strings (tt, slow_cold and fast_hot, 3.0 and 3.6 V, rgc extracted)
+# figures of the trim bench on these strings
 MEASURED = (
-    "Trim bench, tt, slow_cold and fast_hot at 3.0 and 3.6 V, rgc extracted: the step between",
-    "adjacent codes is 1.349% to 1.359%, nominal lies 1.50% (slow_cold, 3.6 V) to 1.84% (fast_hot,",
-    "3.0 V) inside the span of codes 0 to 31 at the outer corners, and the kept code moves by",
-    "-0.84% to +1.41% from 27 C to -40 C and to 85 C in both ranges. At tt the first-order",
-    "coefficient of the trimmed transimpedance is -6 to +9 ppm/K and rhigh's second-order term",
-    "leaves +0.25% to +0.46% at both ends.",
+    "Trim bench, slow_cold and fast_hot at 3.0 and 3.6 V, rgc extracted: the step between",
+    "adjacent codes is 1.358% to 1.367%, nominal lies 1.61% (slow_cold, 3.6 V) to 2.25% (fast_hot,",
+    "3.0 V) inside the span of codes 0 to 31, and the kept code moves by -0.97% to +1.60% from",
+    "27 C to -40 C and to 85 C in both ranges. At tt the first-order coefficient of the trimmed",
+    "transimpedance is -6 to +9 ppm/K and rhigh's second-order term leaves +0.25% to +0.46% at",
+    "both ends (trim bench, tt, before the last centring of Rf by 0.63%).",
 )
 
 
