@@ -39,8 +39,8 @@ cload out_p out_n 0.5p
 
 .control
 set num_threads=1
-* KLU factors this matrix in about half the time of the default solver.
-option klu
+* The default solver: with KLU the sensitive power-up at slow_cold, -40 C stopped on
+* a time step too small during the supply ramp.
 save v(out_p) v(out_n)
 let record = 1.5e-3
 let ramp = 1e-6

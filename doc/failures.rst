@@ -401,15 +401,31 @@ Settling time moved by trtol
    which runs within about 1 mV of the 20 mV band. Fix: both logic benches
    keep trtol at 1.
 
-Operating point lost with KLU at slow_cold, -40 C
+Solver lost with KLU at slow_cold, -40 C
    With KLU the pulse bench found no operating point at slow_cold and
    -40 C: dynamic and true gmin stepping, source stepping and the transient
    op all failed, and the run gave no value for function_corners (clean-clone
    run of .ci/run). The same deck with the default solver finds it in one
    dynamic gmin stepping and reads 1.185 to 1.191 (pulse, slow_cold, -40 C,
-   rgc extracted). Cause: not isolated; the two solvers pivot differently
-   and only KLU's path through the stepping failed. Fix: the pulse bench
-   keeps the default solver, at about 42 s a run against about 27 s.
+   rgc extracted). On the next clean-clone run the start-up bench's
+   sensitive power-up at slow_cold and -40 C stopped on a time step too
+   small at 6.9 us, in the supply ramp, and with the default solver it
+   settled in 182.9 us. Cause: not isolated; only KLU's path failed, in two
+   decks. Fix: both logic benches keep the default solver. A pulse run takes
+   about 42 s against 27 s, and the slowest power-up 88 s against 73 s
+   (startup, tt, 85 C, fast range, 50 uA).
+
+Nodeset analyses slowed by the strings
+   Each analysis of a trim session at slow_cold, 3.6 V, fast range took
+   about 93 Newton iterations and 15 s from its nodeset, against 33
+   iterations and 3 s in the sensitive range at tt, and that session ran
+   for about 16 minutes (clean-clone run). Of the 744 nodeset lines, 520
+   were the inner nets of the two strings. Cause: the time of a nodeset
+   iteration grows with the number of nodeset lines, while the strings'
+   inner nets, linear between the ends, need none. Fix: the nodesets leave
+   the strings' inner nets out, and the same analyses take 5.6 s in the same
+   number of iterations, with the same transimpedance to 2e-6. The trim
+   bench at slow_cold then took 9.6 CPU-minutes for both supplies.
 
 Peaking read below zero
    The ac bench took its 300 kHz reference by an interpolated measure and
@@ -432,6 +448,16 @@ Rejection loop peaking by 3 to 4 dB near 15 kHz
    value up to 100 kHz (erramp alone, tt). The peak is now at most 0.32 dB
    and the loop margin at least 83.7 degrees (ambient and stability
    benches, three corners).
+
+Rejection corner raised by the flat error amplifier
+   With the feedforward error amplifier the fast range's corner reached
+   11.8 kHz at fast_hot and -40 C (ambient bench, rgc extracted), within the
+   20 kHz limit, but more than a quarter of the margin of the 6.95 kHz that
+   the earlier amplifier gave. Cause: its degeneration of 83 kOhm had been
+   set for the earlier crossover. Fix: 112 kOhm (rhigh 75 um long), for
+   9.25 kHz there (ambient, fast_hot, both ends, rgc extracted). The
+   slowest power-up moved from 390 us to 412 us (startup, slow_cold, 85 C,
+   sensitive range, 50 uA).
 
 Mirror diodes closed through source followers
    Buffering each long mirror diode with a source follower from drain to

@@ -94,15 +94,22 @@ class FrontEnd:
 # Nets that the trim code moves: the static tap lines, the shifted tap lines and
 # the inner nets of their 32 level shifters.
 CODE_NODE = re.compile(r"^xfe\.(ct\d+|xdut\.tb?\d+|xdut\.xls\d+\..*)$")
+# Inner nets of the two feedback strings
+STRING_NODE = re.compile(r"^xfe\.xdut\.xfb[sf]\.")
 
 
 def nodeset_lines(voltages, taps):
     """.nodeset lines for the circuit nodes, with or without the tap nets.
 
-    Device-internal nodes and the sources' own terminals are left out.
+    Device-internal nodes, the sources' own terminals and the strings' inner
+    nets are left out. The strings are linear between their ends, and with
+    their 520 inner nets in the nodeset each analysis took 2.7 times as long
+    in the same number of iterations (trim session, slow_cold, 3.6 V, fast
+    range: 15 s against 5.6 s).
     """
     return [f".nodeset v({name})={value:.9e}" for name, value in sorted(voltages.items())
-            if "#" not in name and not name.endswith("_src") and (taps or not CODE_NODE.match(name))]
+            if "#" not in name and not name.endswith("_src") and not STRING_NODE.match(name)
+            and (taps or not CODE_NODE.match(name))]
 
 
 def open_front_end(folder, body, dvdd, vdd, temp, fast=False):

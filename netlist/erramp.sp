@@ -35,10 +35,10 @@ xm1 drn_a INP src_p AVDD sg13_hv_pmos w=70u l=4u ng=10 as=14.28p ad=11.9p ps=88.
 * 280 um2 for offset, gm/ID near 8.5
 xm2 drn_b INM src_n AVDD sg13_hv_pmos w=70u l=4u ng=10 as=14.28p ad=11.9p ps=88.08u pd=73.4u
 * source degeneration
-* About 83 kOhm sets the amplifier's Gm near 150 nS (erramp alone, tt, 27 C), which sets
-* the loop's crossover with the 30 pF integrator. It carries no DC at balance, so 1 um
-* width is kept for a low body capacitance.
-xrdeg src_p src_n AVSS rhigh w=1u l=56u b=0
+* About 112 kOhm sets the amplifier's Gm, and with the 30 pF integrator the loop's
+* crossover. With 83 kOhm the fast range's corner reached 11.8 kHz (ambient, fast_hot,
+* -40 C). It carries no DC at balance, so 1 um width is kept for a low body capacitance.
+xrdeg src_p src_n AVSS rhigh w=1u l=75u b=0
 
 * side A, first division
 * The first division is built from 6 um x 50 um units, with the diode as five parallel

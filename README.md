@@ -211,7 +211,7 @@ datasheet were first written from.
 | IREF | input | 10 uA sunk | bias reference |
 | CLK, RST_N | input | DVDD logic | control clock (up to 50 MHz) and active-low reset |
 | RANGE | input | DVDD logic | 0 selects the sensitive range, 1 the fast range |
-| TRIM[4:0] | input | DVDD logic | trim code; reset holds code 13 |
+| TRIM[4:0] | input | DVDD logic | trim code; reset holds code 14 |
 
 `ladlux_core` is the analog part. Its control inputs are the 36 outputs of
 `ladlux_ctrl` (32 tap lines, two range switches, the integrator preset and the
@@ -224,9 +224,11 @@ resistance.
 
 The production procedure (`ladlux/trim.py`) measures the differential
 transimpedance in the sensitive range with a 300 kHz test current at 27 C and
-3.3 V, starting at code 13. Each reading is repeated, and a reading that is not
-finite or lies outside 60 to 140% of nominal fails the part. The code is
-stepped until the error changes sign and the closer of the two codes is kept.
-An end code is kept when the target lies beyond it, and the part fails when the
-kept error exceeds 1.5%. The trim and ac benches run this same procedure with
-ngspice as the tester.
+3.3 V, starting at code 14. Each code multiplies the transimpedance by 1.0135
+(the trim table), so the first reading predicts the code, which is read next.
+Each reading is repeated, and a reading that is not finite or lies outside 60
+to 140% of nominal fails the part. The code is then stepped until the error
+changes sign and the closer of the two codes is kept. An end code is kept when
+the target lies beyond it, and the part fails when the kept error exceeds
+1.5%. The trim and ac benches run this same procedure with ngspice as the
+tester.
