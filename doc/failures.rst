@@ -449,6 +449,18 @@ Rejection loop peaking by 3 to 4 dB near 15 kHz
    and the loop margin at least 83.7 degrees (ambient and stability
    benches, three corners).
 
+Fast range solved from the sensitive range's nodeset
+   With the strings' inner nets out of the nodesets, the ac bench at
+   slow_cold and -40 C read the fast range at 41.0 MHz with 1.68 dB of
+   peaking, so peaking_fast (at most 1 dB) failed in the clean-clone run,
+   where the run before had read 65.6 MHz and no peaking. The same circuit
+   solved by gmin stepping alone reads 65.7 MHz and no peaking (short AC
+   deck from that run). Cause: the ac bench solved the fast range in the
+   sessions of the sensitive range, whose nodeset no longer held the
+   strings, and the operating point it converged to was another one.
+   Fix: the ac bench gives the fast range its own sessions and nodeset,
+   solved in the fast range, as the trim bench already did.
+
 Rejection corner raised by the flat error amplifier
    With the feedforward error amplifier the fast range's corner reached
    11.8 kHz at fast_hot and -40 C (ambient bench, rgc extracted), within the

@@ -234,14 +234,22 @@ def trim_figures(sensitive, fast, kept, drift_sensitive, drift_fast):
 
 
 def ac_bench(folder, body, dvdd, vdd, temp):
-    with open_front_end(folder, body, dvdd, TRIM_VDD, TRIM_TEMP) as front_end:
+    """Both ranges at the kept code, each range from the nodeset of its own operating point.
+
+    From the sensitive range's nodeset, which leaves the strings' inner nets
+    out, the fast range's operating point at slow_cold and -40 C converged to
+    one that read 41.0 MHz with 1.68 dB of peaking, against 65.7 MHz and no
+    peaking from gmin stepping alone.
+    """
+    figures = {}
+    with open_front_end(folder / "sensitive", body, dvdd, TRIM_VDD, TRIM_TEMP) as front_end:
         kept = production_trim(front_end)
         front_end.set_conditions(vdd, temp)
         front_end.set_code(kept)
-        figures = {}
-        for fast, name in ((False, "sensitive"), (True, "fast")):
-            front_end.set_range(fast)
-            figures[f"bw_{name}_mhz"], figures[f"peak_{name}_db"] = front_end.bandwidth_mhz()
+        figures["bw_sensitive_mhz"], figures["peak_sensitive_db"] = front_end.bandwidth_mhz()
+    with open_front_end(folder / "fast", body, dvdd, vdd, temp, fast=True) as front_end:
+        front_end.set_code(kept)
+        figures["bw_fast_mhz"], figures["peak_fast_db"] = front_end.bandwidth_mhz()
     return figures
 
 

@@ -38,48 +38,62 @@ unless a temperature is given. The whole table at every corner is written to
 
 | Row | Limit | Worst figure | Run |
 |---|---|---|---|
-| function_typical: pulse height over nominal, both ranges | 0.9 to 1.1 | 0.9979 to 0.9988 | pulse, tt, rgc extracted |
-| function_corners: the same at every corner, -40 and 85 C | 0.6 to 1.5 | 0.737 (fast_hot, -40 C) to 1.268 (slow_cold, 85 C) | pulse, all corners, rgc extracted |
-| trim_sensitive: error after trim, 3.0 and 3.6 V | at most 2% | 0.51% (fast_hot, 3.6 V) | trim, all corners at 27 C, rgc extracted |
-| trim_fast: fast range with the same code | at most 3% | 0.53% (tt, 3.6 V) | trim, all corners at 27 C, rgc extracted |
-| trim_step: largest step between codes | at most 1.5% | 1.26% (slow_cold, 3.0 V) | trim, all corners at 27 C, rgc extracted |
-| trim_span (own row): nominal inside the code span | at least 1% | 1.31% (slow_cold, 3.6 V) | trim, all corners at 27 C, rgc extracted |
-| range_ratio (own row): fast over sensitive at the kept code | at most 1% | 0.28% (slow_cold, 3.6 V) | trim, all corners at 27 C, rgc extracted |
-| untrimmed error at code 13 (reported) | none | -15.8% (fast_hot, 3.6 V) to +15.1% (slow_cold, 3.6 V), sensitive range | trim, all corners at 27 C, rgc extracted |
-| drift of the trimmed gain to -40 / 85 C (reported) | none | -13.8% (fast_hot) to -9.7% (slow_cold) at -40 C, +8.8% (slow_cold) to +12.1% (fast_hot) at 85 C | trim, all corners, rgc extracted |
-| bandwidth_sensitive | at least 4 MHz | 11.6 MHz | ac, slow_cold, 85 C, rgc extracted |
-| bandwidth_fast | at least 30 MHz | 40.1 MHz | ac, slow_cold, 85 C, rgc extracted |
-| peaking_sensitive, peaking_fast (reported) | none | 0.31 dB and 2.85 dB (fast_hot, 85 C) | ac, all corners, rgc extracted |
-| noise: input noise 10 kHz to 4 MHz, 85 C | at most 6 pA/rtHz (stretch 4) | 2.39 pA/rtHz | noise, fast_hot, 85 C, rgc extracted |
-| ambient_offset with 50 uA | at most 20 mV | 0.27 mV | ambient, slow_cold, 85 C, rgc extracted |
-| ambient_offset_mismatch, 20 samples | at most 20 mV | 11.06 mV | offset, slow_cold, sample 9, rgc extracted |
-| ambient_gain_loss with 50 uA | at most 1 dB | 0.0012 dB | ambient, slow_cold, -40 C, rgc extracted |
-| rejection_corner, 0 and 50 uA | at most 20 kHz | 6.95 kHz | ambient, fast_hot, -40 C, rgc extracted |
-| supply_rejection at 1 MHz, 20 samples | at least 35 dB | 45.8 dB | psrr, slow_cold, sample 5, rgc extracted |
-| supply_rejection_100k (own row) at 100 kHz, 20 samples | at least 35 dB | 45.2 dB | psrr, tt, sample 17, rgc extracted |
-| supply_current, larger range | at most 3.0 mA | 1.64 mA | supply, tt, rgc extracted |
-| stability_tia: transimpedance loop margin | at least 45 deg | 59.1 deg (fast_hot, 85 C) | stability, all corners, rgc extracted |
-| stability_rejection: rejection loop margin | at least 45 deg | 52.3 deg (fast_hot, 85 C) | stability, all corners, rgc extracted |
-| stability_cm: output CMFB and input CM servo, broken at their block pins | at least 45 deg | 61.5 deg (servo, sensitive range, tt, 85 C) | stability, all corners, rgc extracted |
-| stability_rgc: both boosters broken together at XS_P and XS_N | at least 45 deg | 58.3 deg (fast_hot, 85 C) | stability, all corners, rgc extracted |
-| startup_final_offset (own row): offset at the end of the record | at most 20 mV | 0.43 mV (slow_cold, -40 C) | startup, all corners, rgc extracted |
-| startup: settling after power-up | at most 1000 us | 309.1 us (slow_cold, 85 C) | startup, all corners, rgc extracted |
+| function_typical: pulse height over nominal, both ranges | 0.9 to 1.1 | 0.9857 to 0.9889 | pulse, tt, rgc extracted |
+| function_corners: the same at every corner, -40 and 85 C | 0.6 to 1.5 | 0.788 (fast_hot, -40 C) to 1.193 (slow_cold, -40 C) | pulse, all corners, rgc extracted |
+| trim_sensitive: error after trim, 3.0 and 3.6 V | at most 2% | 0.78% (fast_hot, 3.6 V) | trim, all corners at 27 C, rgc extracted |
+| trim_fast: fast range with the same code | at most 3% | 1.02% (fast_hot, 3.6 V) | trim, all corners at 27 C, rgc extracted |
+| trim_step: largest step between adjacent codes, \|Z(c+1)/Z(c) - 1\| | at most 1.5% | 1.366% (fast_hot, 3.6 V) | trim, all corners at 27 C, rgc extracted |
+| trim_span (own row): nominal inside the code span | at least 1% | 1.68% (fast_hot, 3.6 V) | trim, all corners at 27 C, rgc extracted |
+| range_ratio (own row): fast over sensitive at the kept code | at most 1% | 0.32% (slow_cold, 3.6 V) | trim, all corners at 27 C, rgc extracted |
+| gain_drift_cold (own row): trimmed gain, 27 C to -40 C, both ranges | -2% to +2% | -0.96% (fast_hot, 3.0 V) to +1.37% (slow_cold, 3.0 V) | trim, all corners, rgc extracted |
+| gain_drift_hot (own row): trimmed gain, 27 C to 85 C, both ranges | -2% to +2% | -0.32% (slow_cold, 3.0 V) to +1.58% (fast_hot, 3.0 V) | trim, all corners, rgc extracted |
+| untrimmed error at code 14 (reported) | none | -18.9% (fast_hot, 3.6 V) to +18.5% (slow_cold, 3.6 V), sensitive range | trim, all corners at 27 C, rgc extracted |
+| drift_cold, drift_hot: the same drift, sensitive range (reported) | none | -0.96% to +1.24% at -40 C, -0.21% to +1.58% at 85 C | trim, all corners, rgc extracted |
+| bandwidth_sensitive | at least 4 MHz | 10.55 MHz (slow_cold, -40 C) | ac, all corners, rgc extracted |
+| bandwidth_fast | at least 30 MHz | @BWF@ | ac, all corners, rgc extracted |
+| peaking_sensitive (own limit): over the 300 kHz value | at most 1 dB | @PKS@ | ac, all corners, rgc extracted |
+| peaking_fast (own limit): over the 300 kHz value | at most 1 dB | @PKF@ | ac, all corners, rgc extracted |
+| peaking_low (own row): near the rejection corner, 0 and 50 uA | at most 1 dB | 0.27 dB (slow_cold, -40 C) | ambient, all corners, rgc extracted |
+| noise: input noise 10 kHz to 4 MHz, 85 C | at most 6 pA/rtHz (stretch 4) | 2.40 pA/rtHz (fast_hot) | noise, all corners, rgc extracted |
+| ambient_offset with 50 uA | at most 20 mV | 1.31 mV (slow_cold, -40 C) | ambient, all corners, rgc extracted |
+| ambient_offset_mismatch, 20 samples | at most 20 mV | 10.92 mV | offset, slow_cold, sample 14, rgc extracted |
+| ambient_gain_loss with 50 uA | at most 1 dB | 0.0067 dB (fast_hot, 85 C) | ambient, all corners, rgc extracted |
+| rejection_corner, 0 and 50 uA | at most 20 kHz | 9.25 kHz (fast_hot, -40 C) | ambient, all corners, rgc extracted |
+| supply_rejection at 1 MHz, 20 samples | at least 35 dB | 46.5 dB | psrr, slow_cold, sample 5, rgc extracted |
+| supply_rejection_100k (own row) at 100 kHz, 20 samples | at least 35 dB | 43.7 dB | psrr, slow_cold, sample 17, rgc extracted |
+| supply_current, larger range | at most 3.0 mA | 1.65 mA | supply, tt, rgc extracted |
+| stability_tia: transimpedance loop margin | at least 45 deg | 62.3 deg (fast_hot, 85 C) | stability, all corners, rgc extracted |
+| stability_rejection: rejection loop margin | at least 45 deg | 84.2 deg (slow_cold, 85 C) | stability, all corners, rgc extracted |
+| stability_cm: output CMFB and input CM servo, broken at their block pins | at least 45 deg | 65.0 deg (servo, sensitive range, tt, -40 C) | stability, all corners, rgc extracted |
+| stability_rgc: both boosters broken together at XS_P and XS_N | at least 45 deg | 58.4 deg (fast_hot, 85 C) | stability, all corners, rgc extracted |
+| startup_final_offset (own row): offset at the end of the record | at most 20 mV | 1.31 mV (slow_cold, -40 C) | startup, all corners, rgc extracted |
+| startup: settling after power-up | at most 1000 us | 412.3 us (slow_cold, 85 C) | startup, all corners, rgc extracted |
 | rejection_gm (rgc alone): rejection pair transconductance | 180 to 225 uS | 184.0 uS (fast_hot) to 211.7 uS (slow_cold) | rgc_gm, all corners, extracted |
 | input_cap_balance (rgc alone): IN_P less IN_N, unpowered | within 2 fF | 0.089 fF | rgc_cap, all corners, extracted |
-| model_bandwidth: model against transistors, reset code, both ranges | at most 10% | 6.07% (fast range, slow_cold: 64.36 against 60.68 MHz) | model, all corners, model and rgc extracted |
-| model_rejection_corner (own row): the model's rejection corner | at most 20 kHz | 10.91 kHz (fast_hot) | model, all corners, model |
-| eye_stretch: model eye, fast range, 50 uA ambient, PRBS7 at 25 Mb/s | open (1) | open, 91.3 mV high (fast_hot) | model, all corners, model |
+| model_bandwidth: model against transistors, reset code, both ranges | at most 10% | 4.67% (fast range, slow_cold: 58.29 against 55.69 MHz) | model, all corners, model and rgc extracted |
+| model_rejection_corner (own row): the model's rejection corner | at most 20 kHz | 8.19 kHz (fast_hot) | model, all corners, model |
+| eye_stretch: model eye, fast range, 50 uA ambient, PRBS7 at 25 Mb/s | open (1) | open, 80.0 mV high (fast_hot) | model, all corners, model |
 | logic_bench: self-checking bench and Icarus reset test | no failure | 0 failures | logic, Icarus |
-| flow_slack: worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.189 ns (hold, fast) | flow, OpenROAD routed |
+| flow_slack: worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.187 ns (hold, fast) | flow, OpenROAD routed |
 | flow_violations: routing, antenna, slew, capacitance and fanout | none | 0 | flow, OpenROAD routed |
+
+The trim step is read between adjacent codes as |Z(c+1)/Z(c) - 1|, because
+the taps follow a geometric law. Read that way, the earlier linear strings
+gave 1.28% to 1.35% (trim bench, tt, slow_cold and fast_hot). The earlier
+figure of 1.26% in this table was read against nominal, and read against
+nominal the geometric strings would give about 2.0% at slow_cold, where the
+part trims near code 0 and its top codes lie far above nominal. Against the
+earlier strings read the same way, the step has lost about a tenth of its
+margin; against the earlier table's 1.26%, it has lost 44%, more than the
+quarter that the other rows keep.
 
 The four planted faults are caught (faults check of the same run): a stray
 plate on IN_P reads 6.42 fF on input_cap_balance (rgc_cap, extracted), the
-servo's compensation capacitor moved to its mirror node reads 26.9 deg on
-stability_cm (stability, tt, 85 C, rgc extracted), the error amplifier's
+servo's compensation capacitor moved to its mirror node reads 26.3 deg on
+stability_cm (stability, tt, -40 C, rgc extracted), the error amplifier's
 degeneration drawn at a tenth of its length moves the model's rejection corner
-to 30.8 to 36.2 kHz (model, all corners, model_rejection_corner), and a tap
-change that opens the old tap before it closes the new one gives 556 failures
+to 26.5 to 31.1 kHz (model, all corners, model_rejection_corner), and a tap
+change that opens the old tap before it closes the new one gives 554 failures
 on logic_bench (logic, Icarus).
 
 Rows that are not met yet, and parts that are not built yet, are listed with
@@ -124,13 +138,21 @@ fast_hot). `doc/failures.rst` gives their causes.
 
 ## Temperature drift
 
-The trimmed transimpedance follows temperature: it falls by 9.7% (slow_cold)
-to 13.8% (fast_hot) at -40 C and rises by 8.8% (slow_cold) to 12.1%
-(fast_hot) at 85 C (trim bench, 27 C trim, sensitive range, schematic
-strings). About two thirds of each feedback string is rsil, whose
-coefficient is about +3100 ppm/K, and the rhigh share does not cancel it.
-The trim corrects the process spread at 27 C only, so the drift is in
-addition to the trim error.
+Each feedback string is about 34% rsil, 53% rhigh and 13% MOS switches at
+the reset code. rsil's coefficient of about +3100 ppm/K and the switches'
++1300 to +1700 ppm/K (scripts/string_sizing.py, tt, ss and ff, 3.0 to
+3.6 V) are cancelled by rhigh's -2300 ppm/K, and every one of the 31 tap
+segments has the zero-coefficient mix of 43% rsil, so the string keeps its
+coefficient at every code. The taps follow a geometric law: each code
+multiplies the transimpedance by 1.0135, and codes 0 to 31 span 1.52, which
+covers the +/-19% spread of the mix over the resistor corners.
+
+The trim corrects the process spread at 27 C. The trimmed transimpedance then
+moves by -0.96% (fast_hot) to +1.37% (slow_cold) at -40 C and by -0.32%
+(slow_cold) to +1.58% (fast_hot) at 85 C, in both ranges, at 3.0 and 3.6 V
+(trim bench, rgc extracted). At tt the change has the same sign at both
+ends, +0.17% to +0.43% at -40 C and +0.40% to +0.54% at 85 C, as rhigh's
+second-order coefficient gives.
 
 ## Sign-off notes
 
