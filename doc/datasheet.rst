@@ -95,190 +95,204 @@ tt.
    * - Transimpedance, sensitive range
      - after trim, 27 C, 3.0 and 3.6 V, distance from 100 kOhm
      - 
-     - 0.26 to 0.36
-     - 0.51
+     - 0.06 to 0.15
+     - 0.78
      - %
      - trim bench, extracted
    * - Transimpedance, fast range
      - the sensitive range's code, distance from 10 kOhm
      - 
-     - 0.30 to 0.53
-     - 0.53
+     - 0.22 to 0.45
+     - 1.02
      - %
      - trim bench, extracted
    * - Trim step
-     - between adjacent codes, both ranges
-     - 0.97
-     - 1.11
-     - 1.26
+     - \|Z(c+1)/Z(c) - 1\|, both ranges
+     - 1.355
+     - 1.355 to 1.357
+     - 1.366
      - %
      - trim bench, extracted
    * - Untrimmed error
-     - code 13, sensitive range, 27 C
-     - -15.8
-     - -0.26 to -0.36
-     - +15.1
+     - code 14, sensitive range, 27 C
+     - -18.9
+     - -0.06 to -0.15
+     - +18.5
      - %
      - trim bench, extracted
    * - Drift of the trimmed gain
-     - 27 C to -40 C
-     - -13.8
-     - -11.7
-     - -9.7
+     - 27 C to -40 C, both ranges, 3.0 and 3.6 V
+     - -0.96
+     - +0.17 to +0.43
+     - +1.37
      - %
      - trim bench, extracted
    * - Drift of the trimmed gain
-     - 27 C to 85 C
-     - +8.8
-     - +10.5
-     - +12.1
+     - 27 C to 85 C, both ranges, 3.0 and 3.6 V
+     - -0.32
+     - +0.40 to +0.54
+     - +1.58
      - %
      - trim bench, extracted
    * - Bandwidth, sensitive range
      - -3 dB, 2 pF photodiode, trimmed, -40 and 85 C
-     - 11.6
-     - 13.8 to 15.6
-     - 19.7
+     - @BWS_MIN@
+     - @BWS_TT@
+     - @BWS_MAX@
      - MHz
      - ac bench, extracted
    * - Bandwidth, fast range
      - -3 dB, 2 pF photodiode, trimmed, -40 and 85 C
-     - 40.1
-     - 45.3 to 61.3
-     - 65.1
+     - @BWF_MIN@
+     - @BWF_TT@
+     - @BWF_MAX@
      - MHz
      - ac bench, extracted
    * - Bandwidth at 27 C
      - reset code, sensitive / fast range
-     - 11.5 / 50.9
-     - 14.6 / 51.6
-     - 18.9 / 60.7
+     - 9.05 / 46.87
+     - 13.61 / 47.40
+     - 20.60 / 55.69
      - MHz
      - model bench, transistors, extracted
+   * - Peaking, sensitive range
+     - over the 300 kHz value, -40 and 85 C
+     - 
+     - @PKS_TT@
+     - @PKS_MAX@
+     - dB
+     - ac bench, extracted
    * - Peaking, fast range
      - over the 300 kHz value, -40 and 85 C
      - 
-     - 0.16 to 1.04
-     - 2.85
+     - @PKF_TT@
+     - @PKF_MAX@
      - dB
      - ac bench, extracted
+   * - Peaking near the rejection corner
+     - over the 1 MHz value, both ranges, 0 and 50 uA, -40 and 85 C
+     - 
+     - 0.007 to 0.13
+     - 0.27
+     - dB
+     - ambient bench, extracted
    * - Input noise current
      - rms over 10 kHz to 4 MHz, sensitive range, 85 C
      - 2.10
-     - 2.22
-     - 2.39
+     - 2.23
+     - 2.40
      - pA/rtHz
      - noise bench (.noise), extracted
    * - Output offset
      - 50 uA of ambient, both ranges, -40 and 85 C
      - 
-     - 0.09
-     - 0.27
+     - 0.17 to 0.39
+     - 1.31
      - mV
      - ambient bench, extracted
    * - Output offset, mismatch
      - 50 uA of ambient, 20 samples
      - 
-     - 7.85 (worst tt sample)
-     - 11.06
+     - 6.37 (worst tt sample)
+     - 10.92
      - mV
      - offset bench, extracted
    * - Gain loss
      - 50 uA of ambient, in band
      - 
-     - 0.0003
-     - 0.0012
+     - 0.002 to 0.005
+     - 0.0067
      - dB
      - ambient bench, extracted
    * - Rejection corner
      - low -3 dB point, 0 and 50 uA, -40 and 85 C
-     - 3.26
-     - 4.62 to 5.47
-     - 6.95
+     - 2.76
+     - 4.49 to 7.03
+     - 9.25
      - kHz
      - ambient bench, extracted
    * - Supply rejection at 1 MHz
      - AVDD to output, 20 samples
-     - 45.8
-     - 50.7 (worst tt sample)
+     - 46.5
+     - 51.9 (worst tt sample)
      - 
      - dB
      - psrr bench, extracted
    * - Supply rejection at 100 kHz
      - AVDD to output, 20 samples
-     - 45.2
-     - 45.2 (worst tt sample)
+     - 43.7
+     - 46.5 (worst tt sample)
      - 
      - dB
      - psrr bench, extracted
    * - Supply current
      - AVDD and DVDD, either range
      - 
-     - 1.64
+     - 1.65
      - 
      - mA
      - supply bench, tt only, extracted
    * - Start-up
      - supply ramp to output within 20 mV, both ranges, 0 and 50 uA
-     - 67
-     - 81 to 199
-     - 309
+     - 80
+     - 96 to 236
+     - 412
      - us
      - startup bench, extracted
    * - Pulse height over nominal
      - reset code, both ranges, -40 and 85 C
-     - 0.737
-     - 0.880 to 1.103
-     - 1.268
+     - 0.788
+     - 0.988 to 0.993
+     - 1.193
      - 
      - pulse bench, extracted
    * - Phase margin, amplifier loop
      - both ranges, -40 and 85 C
-     - 59.1
-     - 66.3 to 80.9
+     - 62.3
+     - 73.5 to 90.6
      - 
      - deg
      - stability bench, extracted
    * - Phase margin, rejection loop
      - both ranges, 0 and 50 uA
-     - 52.3
-     - 60.8 to 69.0
+     - 84.2
+     - 86.6 to 89.4
      - 
      - deg
      - stability bench, extracted
    * - Phase margin, common-mode loops
      - output CMFB and input servo
-     - 61.5
-     - 61.5 to 89.5
+     - 65.0
+     - 65.0 to 89.3
      - 
      - deg
      - stability bench, extracted
    * - Phase margin, booster loops
      - both boosters broken together
-     - 58.3
-     - 61.2 to 63.3
+     - 58.4
+     - 62.1 to 63.5
      - 
      - deg
      - stability bench, extracted
    * - Model bandwidth error
      - against the transistors, reset code, both ranges
-     - 0.05
-     - 0.05 / 2.29
-     - 6.07
+     - 0.35
+     - 1.04 / 2.90
+     - 4.67
      - %
      - model bench, model and extracted
    * - Model rejection corner
      - both ranges
-     - 5.67
-     - 7.65
-     - 10.91
+     - 5.23
+     - 6.03 to 6.48
+     - 8.19
      - kHz
      - model bench, model
    * - Eye height
      - model, fast range, 50 uA ambient, 10 uA PRBS7 at 25 Mb/s
-     - 91.3
-     - 98.0
-     - 100.8
+     - 80.0
+     - 97.9
+     - 118.2
      - mV
      - model bench, model
 

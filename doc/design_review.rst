@@ -202,8 +202,9 @@ for any of them.
      - high
      - The switches were measured in sizing runs (+1300 to +1700 ppm/K at
        tt, ss and ff, 3.0 to 3.6 V), and the strings are 34% rsil, 53% rhigh
-       and 13% switches at the reset code. The trimmed gain moves by -0.84%
-       to +1.41% (trim bench, three corners, rgc extracted).
+       and 13% switches at the reset code. The trimmed gain moves by -0.96%
+       to +1.58% in both ranges (trim bench, three corners, 3.0 and 3.6 V,
+       rgc extracted).
      - gain_drift_cold, gain_drift_hot
    * - DR21
      - The new mix spreads about +/-19% over the resistor corners. A linear
@@ -212,8 +213,8 @@ for any of them.
      - high
      - Geometric taps of 1.35% a code (1.0135^31 = 1.52), every segment of
        the zero-coefficient mix, and the reset code moved to 14. The step
-       is read as the relative change between adjacent codes, 1.349% to
-       1.359%, and nominal lies at least 1.50% inside the span (trim bench,
+       is read as the relative change between adjacent codes, 1.355% to
+       1.366%, and nominal lies at least 1.68% inside the span (trim bench,
        three corners, rgc extracted).
      - trim_step, trim_span, trim_sensitive, trim_fast
    * - DR24
@@ -225,8 +226,9 @@ for any of them.
      - high
      - A feedforward network from drn_b, ahead of the mirrors, adds the
        current that the mirror gates hold back, and the fast range takes
-       its extra Gm ahead of the mirrors. The peak is at most 0.32 dB and
-       the loop margin at least 83.7 degrees (ambient and stability
-       benches, three corners, rgc extracted). The acquire mode's separate
+       its extra Gm ahead of the mirrors, and the degeneration is 112 kOhm.
+       The peak is at most 0.27 dB, the corner at most 9.25 kHz and the
+       loop margin at least 84.2 degrees (ambient and stability benches,
+       three corners, rgc extracted). The acquire mode's separate
        transconductor is left for that mode.
      - peaking_low, stability_rejection, rejection_corner

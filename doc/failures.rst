@@ -449,6 +449,17 @@ Rejection loop peaking by 3 to 4 dB near 15 kHz
    and the loop margin at least 83.7 degrees (ambient and stability
    benches, three corners).
 
+Second run for one analysis
+   The offset and psrr benches ran every range of every mismatch sample
+   twice: a first run solved the operating point by gmin stepping for a
+   nodeset, and a second ran the deck's one analysis from it. For one range
+   of offset sample 1 at slow_cold the first run took 15.1 s of CPU and the
+   second 23.0 s, while the deck alone, solved by gmin stepping, took 14.5 s
+   and read the same offset to 5e-6 (short runs of the offset deck). Fix: a
+   range with one analysis runs alone; the ambient and stability benches,
+   with 3 and 14 analyses a range, keep the nodeset (the ambient range at
+   fast_hot, -40 C: 39.7 s alone against 17.0 s for both runs).
+
 Fast range solved from the sensitive range's nodeset
    With the strings' inner nets out of the nodesets, the ac bench at
    slow_cold and -40 C read the fast range at 41.0 MHz with 1.68 dB of

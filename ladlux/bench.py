@@ -389,16 +389,39 @@ def solved_deck(folder, name, deck, change=()):
     return voltages, operating_point, run_ngspice(folder, name, nodeset_deck(deck, nodeset), log)
 
 
+# A control line that starts an analysis, which solves its own operating point
+ANALYSIS_LINE = re.compile(r"^(op|ac|dc|noise|tran|tf|pz)\b")
+
+
+def analysis_count(deck):
+    start, end = control_block(deck)
+    return sum(1 for line in deck[start:end].split("\n") if ANALYSIS_LINE.match(line.strip()))
+
+
+def solved_half(folder, name, deck, change):
+    """One range of a plain deck, and what it printed.
+
+    A range with one analysis runs alone, and its operating point is solved
+    by gmin stepping as a first run would solve it, so a nodeset would only
+    add a second run. A range with more analyses runs from the nodeset of
+    its own operating point.
+    """
+    if analysis_count(deck) == 1:
+        return run_ngspice(folder, name, deck, log)
+    return solved_deck(folder, name, deck, change)[2]
+
+
 def solved_run(folder, name, header, netlist):
     """Run a plain deck whose analyses start from the operating point of their own range.
 
     A range change moves too many nodes for one nodeset, and at fast_hot and
     85 C a nodeset without the range nets sent every analysis to gmin
-    stepping. So each range runs in its own process, side by side: a first
-    run solves its operating point once by gmin stepping, and its node
-    voltages become the nodeset of the second, the deck's own analyses of
-    that range, which then converge by Newton iteration. Each analysis
-    still solves its own operating point to the full tolerance.
+    stepping. So each range runs in its own process, side by side. Where a
+    range has several analyses, a first run solves its operating point once
+    by gmin stepping, and its node voltages become the nodeset of the
+    second, the deck's own analyses of that range, which then converge by
+    Newton iteration. Each analysis still solves its own operating point to
+    the full tolerance.
     """
     folder = Path(folder)
     title, body = (ROOT / f"benches/{name}.sp").read_text().split("\n", 1)
@@ -406,9 +429,9 @@ def solved_run(folder, name, header, netlist):
     halves = range_halves(deck)
     names = [name] if len(halves) == 1 else [f"{name}_sensitive", f"{name}_fast"]
     with ThreadPoolExecutor(max_workers=len(halves)) as pool:
-        runs = [pool.submit(solved_deck, folder, half_name, half, change)
+        runs = [pool.submit(solved_half, folder, half_name, half, change)
                 for half_name, (half, change) in zip(names, halves)]
-        output = "\n".join(run.result()[2] for run in runs)
+        output = "\n".join(run.result() for run in runs)
     return figure_lines(output, DECK_FIGURES[name])
 
 
