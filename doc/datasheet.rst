@@ -136,16 +136,16 @@ tt.
      - trim bench, extracted
    * - Bandwidth, sensitive range
      - -3 dB, 2 pF photodiode, trimmed, -40 and 85 C
-     - @BWS_MIN@
-     - @BWS_TT@
-     - @BWS_MAX@
+     - 10.55
+     - 12.74 to 14.24
+     - 17.57
      - MHz
      - ac bench, extracted
    * - Bandwidth, fast range
      - -3 dB, 2 pF photodiode, trimmed, -40 and 85 C
-     - @BWF_MIN@
-     - @BWF_TT@
-     - @BWF_MAX@
+     - 41.1
+     - 41.1 to 57.5
+     - 65.7
      - MHz
      - ac bench, extracted
    * - Bandwidth at 27 C
@@ -158,15 +158,15 @@ tt.
    * - Peaking, sensitive range
      - over the 300 kHz value, -40 and 85 C
      - 
-     - @PKS_TT@
-     - @PKS_MAX@
+     - 0 to 0.001
+     - 0.014
      - dB
      - ac bench, extracted
    * - Peaking, fast range
      - over the 300 kHz value, -40 and 85 C
      - 
-     - @PKF_TT@
-     - @PKF_MAX@
+     - 0 to 0.24
+     - 0.60
      - dB
      - ac bench, extracted
    * - Peaking near the rejection corner

@@ -50,9 +50,9 @@ unless a temperature is given. The whole table at every corner is written to
 | untrimmed error at code 14 (reported) | none | -18.9% (fast_hot, 3.6 V) to +18.5% (slow_cold, 3.6 V), sensitive range | trim, all corners at 27 C, rgc extracted |
 | drift_cold, drift_hot: the same drift, sensitive range (reported) | none | -0.96% to +1.24% at -40 C, -0.21% to +1.58% at 85 C | trim, all corners, rgc extracted |
 | bandwidth_sensitive | at least 4 MHz | 10.55 MHz (slow_cold, -40 C) | ac, all corners, rgc extracted |
-| bandwidth_fast | at least 30 MHz | @BWF@ | ac, all corners, rgc extracted |
-| peaking_sensitive (own limit): over the 300 kHz value | at most 1 dB | @PKS@ | ac, all corners, rgc extracted |
-| peaking_fast (own limit): over the 300 kHz value | at most 1 dB | @PKF@ | ac, all corners, rgc extracted |
+| bandwidth_fast | at least 30 MHz | 41.1 MHz (fast_hot, 85 C) | ac, all corners, rgc extracted |
+| peaking_sensitive (own limit): over the 300 kHz value | at most 1 dB | 0.014 dB (fast_hot, 85 C) | ac, all corners, rgc extracted |
+| peaking_fast (own limit): over the 300 kHz value | at most 1 dB | 0.60 dB (fast_hot, 85 C) | ac, all corners, rgc extracted |
 | peaking_low (own row): near the rejection corner, 0 and 50 uA | at most 1 dB | 0.27 dB (slow_cold, -40 C) | ambient, all corners, rgc extracted |
 | noise: input noise 10 kHz to 4 MHz, 85 C | at most 6 pA/rtHz (stretch 4) | 2.40 pA/rtHz (fast_hot) | noise, all corners, rgc extracted |
 | ambient_offset with 50 uA | at most 20 mV | 1.31 mV (slow_cold, -40 C) | ambient, all corners, rgc extracted |
@@ -197,13 +197,16 @@ checks for the rest.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. The last clean-clone
-`bash .ci/run` (commit e3984e9, with an empty HOME) took 19 minutes on 8 cores
-(1154 s) and ended `SIGNOFF PASS` for both `signoff/ladlux.toml` and
-`signoff/rgc.toml`, which run side by side. The logic and flow benches run
-beside the analog ones; the model bench takes about a minute a corner, and
-the faults check took 129 s. Its row figures equal those of the run before
-it on commit ef93a30, whose figures the tables in this README and the
-datasheet were first written from.
+`bash .ci/run` (commit b054062, with an empty HOME) ended `SIGNOFF PASS` for
+both `signoff/ladlux.toml` and `signoff/rgc.toml`, which run side by side. It
+took 30 minutes of wall time (1816 s) on 8 cores, which other simulations
+shared for most of the run, and 167.5 CPU-minutes (the user time of the whole
+`.ci/run`), inside the 200 CPU-minutes that keep it within CI's 120 minutes
+on a machine of 2 cores. The run before it, on an idle machine, took 26.4
+minutes and 189 CPU-minutes with the same benches except the ac bench's
+session layout. The trim bench, with about 34 analyses a range at each
+corner and supply, and the start-up bench, with 24 power-ups of 1.5 ms, take
+the most CPU time. The faults check took 141 s.
 
 ## Layout of the repository
 
