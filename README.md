@@ -197,16 +197,22 @@ checks for the rest.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. The last clean-clone
-`bash .ci/run` (commit b054062, with an empty HOME) ended `SIGNOFF PASS` for
-both `signoff/ladlux.toml` and `signoff/rgc.toml`, which run side by side. It
-took 30 minutes of wall time (1816 s) on 8 cores, which other simulations
-shared for most of the run, and 167.5 CPU-minutes (the user time of the whole
-`.ci/run`), inside the 200 CPU-minutes that keep it within CI's 120 minutes
-on a machine of 2 cores. The run before it, on an idle machine, took 26.4
-minutes and 189 CPU-minutes with the same benches except the ac bench's
-session layout. The trim bench, with about 34 analyses a range at each
-corner and supply, and the start-up bench, with 24 power-ups of 1.5 ms, take
-the most CPU time. The faults check took 141 s.
+`bash .ci/run` (commit 80a129f, with an empty HOME, on an idle machine of 8
+cores) ended `SIGNOFF PASS` for both `signoff/ladlux.toml` and
+`signoff/rgc.toml`, which run side by side. It took 30.6 minutes of wall time
+(1837 s) and 217.3 CPU-minutes (the user time of the whole `.ci/run`). That is
+over the 200 CPU-minutes that would keep it within CI's 120 minutes on a
+machine of 2 cores, and stands open in `signoff/pending` as the project's own
+row `ci:cpu_minutes`, which no sign-off check reads. A run of the same commit
+on the same machine, shared with other simulations, took 34.4 minutes and
+212.3 CPU-minutes, and an earlier clean-clone run of the same circuit and rows
+(commit b054062, with the offset and psrr benches' older run layout) read
+167.5 CPU-minutes on the machine of that day; every row figure of the three
+runs agrees to 0.1%. By the run folders' file times (wall time of each ngspice
+process, so only an estimate of the shares), the start-up bench (24 power-ups
+of 1.5 ms) takes about 27% of the simulation, the trim bench (about 34
+analyses a range at each corner and supply) 20%, the offset bench 16%, and the
+stability and psrr benches 12% each. The faults check took 274 s.
 
 ## Layout of the repository
 
