@@ -212,7 +212,10 @@ runs agrees to 0.1%. By the run folders' file times (wall time of each ngspice
 process, so only an estimate of the shares), the start-up bench (24 power-ups
 of 1.5 ms) takes about 27% of the simulation, the trim bench (about 34
 analyses a range at each corner and supply) 20%, the offset bench 16%, and the
-stability and psrr benches 12% each. The faults check took 274 s.
+stability and psrr benches 12% each. The faults check took 274 s. The commit
+that records this run, 7238cd6, passed a clean-clone run as well (SIGNOFF PASS
+for both, the same row figures to 0.1%), in 37.6 minutes and 239.1 CPU-minutes
+on the same machine while other simulations shared it.
 
 ## Layout of the repository
 
