@@ -170,7 +170,7 @@ tt.
      - dB
      - ac bench, extracted
    * - Peaking near the rejection corner
-     - over the 1 MHz value, both ranges, 0 and 50 uA, -40 and 85 C
+     - over the 1 MHz value, reset code 14, both ranges, 0 and 50 uA, -40 and 85 C
      - 
      - 0.007 to 0.13
      - 0.27
@@ -184,7 +184,7 @@ tt.
      - pA/rtHz
      - noise bench (.noise), extracted
    * - Output offset
-     - 50 uA of ambient, both ranges, -40 and 85 C
+     - 50 uA of ambient, reset code 14, both ranges, -40 and 85 C
      - 
      - 0.17 to 0.39
      - 1.31
@@ -198,14 +198,14 @@ tt.
      - mV
      - offset bench, extracted
    * - Gain loss
-     - 50 uA of ambient, in band
+     - 50 uA of ambient, in band, reset code 14
      - 
      - 0.002 to 0.005
      - 0.0067
      - dB
      - ambient bench, extracted
    * - Rejection corner
-     - low -3 dB point, 0 and 50 uA, -40 and 85 C
+     - low -3 dB point, reset code 14, 0 and 50 uA, -40 and 85 C
      - 2.76
      - 4.49 to 7.03
      - 9.25
@@ -233,7 +233,8 @@ tt.
      - mA
      - supply bench, tt only, extracted
    * - Start-up
-     - supply ramp to output within 20 mV, both ranges, 0 and 50 uA
+     - from the start of a 10 us ramp of AVDD and DVDD, RST_N released
+       19 us after its end, to output within 20 mV, both ranges, 0 and 50 uA
      - 80
      - 96 to 236
      - 412
@@ -282,7 +283,7 @@ tt.
      - %
      - model bench, model and extracted
    * - Model rejection corner
-     - both ranges
+     - reset code 14, both ranges
      - 5.23
      - 6.03 to 6.48
      - 8.19
@@ -295,6 +296,17 @@ tt.
      - 118.2
      - mV
      - model bench, model
+
+The ambient bench and the model bench hold every corner at the reset code
+14, not at the code that the trim procedure keeps, so the rows of the
+rejection corner, the peaking near it, the output offset with ambient and
+the gain loss are the untrimmed part's. The rejection corner scales with the
+transimpedance at the kept code, by about 1.0135 a code (the trim step row),
+so a trimmed part's corner differs from the row's by that factor for each
+code between the kept code and 14: higher above code 14 and lower below it.
+The start-up row counts from the start of the startup bench's supply ramp,
+10 us long, and holds only for such a ramp (see Reset, clock and
+range-change timing).
 
 Typical curves
 --------------
@@ -387,8 +399,14 @@ of CLK.
 
 Bits of a trim word that settle in different cycles are never taken apart,
 because the word must be stable for two cycles first. Hold RST_N low while
-the supplies come up; the preset balances the rejection loop, and the front
-end settles within the start-up row's 1000 us.
+the supplies come up; the preset balances the rejection loop. The start-up
+row and the specification's 1000 us count from the start of the supply
+ramp in the startup bench, which ramps AVDD and DVDD from 0 V over 10 us
+and releases RST_N 19 us after the ramp ends. They hold for such a ramp
+only: with a slower ramp the front end settles later than the row's time
+after power-on. No slower ramp has been simulated for this datasheet, so
+hold RST_N low until both supplies are within their range, and allow for
+the rejection loop to settle after its release.
 
 Using the model
 ---------------

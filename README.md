@@ -53,12 +53,12 @@ unless a temperature is given. The whole table at every corner is written to
 | bandwidth_fast | at least 30 MHz | 41.1 MHz (fast_hot, 85 C) | ac, all corners, rgc extracted |
 | peaking_sensitive (own limit): over the 300 kHz value | at most 1 dB | 0.014 dB (fast_hot, 85 C) | ac, all corners, rgc extracted |
 | peaking_fast (own limit): over the 300 kHz value | at most 1 dB | 0.60 dB (fast_hot, 85 C) | ac, all corners, rgc extracted |
-| peaking_low (own row): near the rejection corner, 0 and 50 uA | at most 1 dB | 0.27 dB (slow_cold, -40 C) | ambient, all corners, rgc extracted |
+| peaking_low (own row): near the rejection corner, 0 and 50 uA, reset code 14 | at most 1 dB | 0.27 dB (slow_cold, -40 C) | ambient, all corners, rgc extracted |
 | noise: input noise 10 kHz to 4 MHz, 85 C | at most 6 pA/rtHz (stretch 4) | 2.40 pA/rtHz (fast_hot) | noise, all corners, rgc extracted |
-| ambient_offset with 50 uA | at most 20 mV | 1.31 mV (slow_cold, -40 C) | ambient, all corners, rgc extracted |
+| ambient_offset with 50 uA, reset code 14 | at most 20 mV | 1.31 mV (slow_cold, -40 C) | ambient, all corners, rgc extracted |
 | ambient_offset_mismatch, 20 samples | at most 20 mV | 10.92 mV | offset, slow_cold, sample 14, rgc extracted |
-| ambient_gain_loss with 50 uA | at most 1 dB | 0.0067 dB (fast_hot, 85 C) | ambient, all corners, rgc extracted |
-| rejection_corner, 0 and 50 uA | at most 20 kHz | 9.25 kHz (fast_hot, -40 C) | ambient, all corners, rgc extracted |
+| ambient_gain_loss with 50 uA, reset code 14 | at most 1 dB | 0.0067 dB (fast_hot, 85 C) | ambient, all corners, rgc extracted |
+| rejection_corner, 0 and 50 uA, reset code 14 | at most 20 kHz | 9.25 kHz (fast_hot, -40 C) | ambient, all corners, rgc extracted |
 | supply_rejection at 1 MHz, 20 samples | at least 35 dB | 46.5 dB | psrr, slow_cold, sample 5, rgc extracted |
 | supply_rejection_100k (own row) at 100 kHz, 20 samples | at least 35 dB | 43.7 dB | psrr, slow_cold, sample 17, rgc extracted |
 | supply_current, larger range | at most 3.0 mA | 1.65 mA | supply, tt, rgc extracted |
@@ -67,11 +67,11 @@ unless a temperature is given. The whole table at every corner is written to
 | stability_cm: output CMFB and input CM servo, broken at their block pins | at least 45 deg | 65.0 deg (servo, sensitive range, tt, -40 C) | stability, all corners, rgc extracted |
 | stability_rgc: both boosters broken together at XS_P and XS_N | at least 45 deg | 58.4 deg (fast_hot, 85 C) | stability, all corners, rgc extracted |
 | startup_final_offset (own row): offset at the end of the record | at most 20 mV | 1.31 mV (slow_cold, -40 C) | startup, all corners, rgc extracted |
-| startup: settling after power-up | at most 1000 us | 412.3 us (slow_cold, 85 C) | startup, all corners, rgc extracted |
+| startup: settling from the start of a 10 us supply ramp, RST_N released 19 us after it | at most 1000 us | 412.3 us (slow_cold, 85 C) | startup, all corners, rgc extracted |
 | rejection_gm (rgc alone): rejection pair transconductance | 180 to 225 uS | 184.0 uS (fast_hot) to 211.7 uS (slow_cold) | rgc_gm, all corners, extracted |
 | input_cap_balance (rgc alone): IN_P less IN_N, unpowered | within 2 fF | 0.089 fF | rgc_cap, all corners, extracted |
 | model_bandwidth: model against transistors, reset code, both ranges | at most 10% | 4.67% (fast range, slow_cold: 58.29 against 55.69 MHz) | model, all corners, model and rgc extracted |
-| model_rejection_corner (own row): the model's rejection corner | at most 20 kHz | 8.19 kHz (fast_hot) | model, all corners, model |
+| model_rejection_corner (own row): the model's rejection corner, reset code 14 | at most 20 kHz | 8.19 kHz (fast_hot) | model, all corners, model |
 | eye_stretch: model eye, fast range, 50 uA ambient, PRBS7 at 25 Mb/s | open (1) | open, 80.0 mV high (fast_hot) | model, all corners, model |
 | logic_bench: self-checking bench and Icarus reset test | no failure | 0 failures | logic, Icarus |
 | flow_slack: worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.187 ns (hold, fast) | flow, OpenROAD routed |
@@ -87,6 +87,16 @@ earlier strings read the same way, the step has lost about a tenth of its
 margin; against the earlier table's 1.26%, it has lost 44%, more than the
 quarter that the other rows keep.
 
+The ambient and model benches hold every corner at the reset code 14, not
+at the code that the trim procedure keeps, so their rows are the untrimmed
+part's. The rejection loop's gain, and with it the rejection corner, scales
+with the transimpedance at the kept code, by about 1.0135 a code (trim_step),
+so a trimmed part's corner lies higher than the row's by that factor for
+each code that it keeps above 14, and lower for each code below. The start-up
+row counts from the start of the startup bench's 10 us ramp of AVDD and DVDD
+and holds for such a ramp only; a slower ramp has not been simulated, and
+the front end settles later after it.
+
 The four planted faults are caught (faults check of the same run): a stray
 plate on IN_P reads 6.42 fF on input_cap_balance (rgc_cap, extracted), the
 servo's compensation capacitor moved to its mirror node reads 26.3 deg on
@@ -97,9 +107,11 @@ change that opens the old tap before it closes the new one gives 554 failures
 on logic_bench (logic, Icarus).
 
 Rows that are not met yet, and parts that are not built yet, are listed with
-their reasons in `signoff/pending`, which CI prints. It is empty: every row
-of the specification is built and met. The datasheet, `doc/datasheet.rst`,
-gives these figures as minimum, typical and maximum, with the main curves.
+their reasons in `signoff/pending`, which CI prints. Every row of the
+specification is built and met; the list holds one row of the project's own,
+ci:cpu_minutes, CI's time over 200 CPU-minutes (see Using it). The
+datasheet, `doc/datasheet.rst`, gives these figures as minimum, typical and
+maximum, with the main curves.
 
 ![Pulse response](doc/pulse.png)
 
