@@ -209,25 +209,26 @@ checks for the rest.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. While rows
 stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. The last clean-clone
-`bash .ci/run` (commit 80a129f, with an empty HOME, on an idle machine of 8
+`bash .ci/run` (commit 618687f, with an empty HOME, on an idle machine of 8
 cores) ended `SIGNOFF PASS` for both `signoff/ladlux.toml` and
-`signoff/rgc.toml`, which run side by side. It took 30.6 minutes of wall time
-(1837 s) and 217.3 CPU-minutes (the user time of the whole `.ci/run`). That is
-over the 200 CPU-minutes that would keep it within CI's 120 minutes on a
-machine of 2 cores, and stands open in `signoff/pending` as the project's own
-row `ci:cpu_minutes`, which no sign-off check reads. A run of the same commit
-on the same machine, shared with other simulations, took 34.4 minutes and
-212.3 CPU-minutes, and an earlier clean-clone run of the same circuit and rows
-(commit b054062, with the offset and psrr benches' older run layout) read
-167.5 CPU-minutes on the machine of that day; every row figure of the three
-runs agrees to 0.1%. By the run folders' file times (wall time of each ngspice
-process, so only an estimate of the shares), the start-up bench (24 power-ups
-of 1.5 ms) takes about 27% of the simulation, the trim bench (about 34
-analyses a range at each corner and supply) 20%, the offset bench 16%, and the
-stability and psrr benches 12% each. The faults check took 274 s. The commit
-that records this run, 7238cd6, passed a clean-clone run as well (SIGNOFF PASS
-for both, the same row figures to 0.1%), in 37.6 minutes and 239.1 CPU-minutes
-on the same machine while other simulations shared it.
+`signoff/rgc.toml`, which run side by side. It took 25.4 minutes of wall time
+and 177.6 CPU-minutes (the user time of the whole `.ci/run`); its faults
+check took 193 s. Every row figure in the table above is that run's. The
+same circuit, benches and rows read more on other days and machines: 217.3
+CPU-minutes and 30.6 minutes of wall time (commit 80a129f, idle machine of 8
+cores), 212.3 and 239.1 CPU-minutes on that machine while other simulations
+shared it (80a129f and 7238cd6), and 167.5 CPU-minutes (commit b054062, with
+the offset and psrr benches' older run layout) on the machine of an earlier
+day; every row figure of these runs agrees to 0.1%. Since one of those runs
+is over the 200 CPU-minutes that keep CI within its 120 minutes on a machine
+of 2 cores, and the user time moves by more than a fifth between machines, the
+budget stands open in `signoff/pending` as the project's own row
+`ci:cpu_minutes`, which no sign-off check reads. By the run folders' file
+times of the 80a129f run (wall time of each ngspice process, so only an
+estimate of the shares), the start-up bench (24 power-ups of 1.5 ms) takes
+about 27% of the simulation, the trim bench (about 34 analyses a range at
+each corner and supply) 20%, the offset bench 16%, and the stability and
+psrr benches 12% each.
 
 ## Layout of the repository
 
