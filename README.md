@@ -208,18 +208,19 @@ checks for the rest.
 | `make generated` | rewrites the generated netlists (`netlist/fb_*.sp`, `benches/core_probed.inc`) |
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. While rows
-stand in `signoff/pending` the verdict is `SIGNOFF OPEN`. The last clean-clone
-`bash .ci/run` (commit 618687f, with an empty HOME, on an idle machine of 8
-cores) ended `SIGNOFF PASS` for both `signoff/ladlux.toml` and
+that signoff checks stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The last clean-clone `bash .ci/run` (commit 618687f, with an empty HOME, on an
+idle machine of 8 cores) ended `SIGNOFF PASS` for both `signoff/ladlux.toml` and
 `signoff/rgc.toml`, which run side by side. It took 25.4 minutes of wall time
 and 177.6 CPU-minutes (the user time of the whole `.ci/run`); its faults
 check took 193 s. Every row figure in the table above is that run's. The
-same circuit, benches and rows read more on other days and machines: 217.3
-CPU-minutes and 30.6 minutes of wall time (commit 80a129f, idle machine of 8
+same circuit, benches and rows read differently on other days and machines:
+217.3 CPU-minutes and 30.6 minutes of wall time (commit 80a129f, idle machine of 8
 cores), 212.3 and 239.1 CPU-minutes on that machine while other simulations
 shared it (80a129f and 7238cd6), and 167.5 CPU-minutes (commit b054062, with
 the offset and psrr benches' older run layout) on the machine of an earlier
-day; every row figure of these runs agrees to 0.1%. Since one of those runs
+day. The row figures of those three earlier runs agree to 0.1%, and this run
+gives every figure of the table to its printed digits. Since one of those runs
 is over the 200 CPU-minutes that keep CI within its 120 minutes on a machine
 of 2 cores, and the user time moves by more than a fifth between machines, the
 budget stands open in `signoff/pending` as the project's own row
